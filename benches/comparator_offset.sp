@@ -1,0 +1,131 @@
+* comparator input offset of one mismatch sample by binary search
+
+* supplies and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 20u
+xbias ibias tail vdd 0 sar_bias
+
+* inputs
+* The search alters vdiffp and vdiffn, half the differential input each. vinsert adds a
+* known input offset (it lowers the positive input) for the check of the search.
+vcm cm 0 0.9
+vdiffp srcp cm dc 0
+vdiffn srcn cm dc 0
+vinsert srcq srcp dc 0
+rsrcp srcq topp 1k
+rsrcn srcn topn 1k
+
+* top plates, 8 pF of MIM a side
+xtopp topp 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xtopn topn 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* latch clock, high to reset, 16 MHz, through a kit inverter
+vclk clkin 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
+xclkn comp_clk clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xclkp comp_clk clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* device under test
+.include $ROOT/cells/sar_comparator.sp
+xcomp topp topn comp_clk tail q qn vdd 0 sar_comparator
+
+* register input load, two sky130 flip-flop D pins
+xloadn vdd q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xloadp 0 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+
+* A millivolt decision is lost in the default integration error, so the tolerance is tightened.
+.option reltol=1e-4
+
+.control
+save q qn vdd
+let span = 40m
+let steps = 12
+let inserted = 3.0m
+let found = vector(2)
+let failed = 0
+
+* Each trial starts from an operating point in reset, decides once, resets and decides
+* again. The second decision is read at the end of its evaluation, at 118 ns.
+let pass = 0
+while pass < 2
+  let shift = 0
+  if pass = 1
+    let shift = inserted
+  end
+  let minus_shift = -shift
+  alter vinsert dc = $&minus_shift
+
+  let low = -span
+  let high = span
+  let trial = 0
+  while trial < steps + 2
+    if trial = 0
+      let input = low
+    else
+      if trial = 1
+        let input = high
+      else
+        let input = (low + high) / 2
+      end
+    end
+    let half = input / 2
+    let minus_half = -half
+    alter vdiffp dc = $&half
+    alter vdiffn dc = $&minus_half
+    tran 0.1n 118n
+    let qend = v(q)[length(v(q)) - 1]
+    let qnend = v(qn)[length(v(qn)) - 1]
+    let vdd_now = v(vdd)[0]
+    set q_value = "$&qend"
+    set qn_value = "$&qnend"
+    set vdd_value = "$&vdd_now"
+
+    * Vectors made after a transient belong to its plot, so the results are carried across
+    * destroy in variables and the search state stays in the constant plot.
+    destroy all
+    let qend = $q_value
+    let qnend = $qn_value
+    let vdd_now = $vdd_value
+    let clear = 0
+    let decided = 0
+    if qend > 0.8 * vdd_now and qnend < 0.2 * vdd_now
+      let clear = 1
+      let decided = 1
+    end
+    if qend < 0.2 * vdd_now and qnend > 0.8 * vdd_now
+      let clear = 1
+    end
+    if clear = 0
+      echo "comparator_offset: no clear decision at input $&input V"
+      let failed = 1
+    end
+    if trial = 0 and decided = 1
+      echo "comparator_offset: decides high at the low end of the search range"
+      let failed = 1
+    end
+    if trial = 1 and decided = 0
+      echo "comparator_offset: decides low at the high end of the search range"
+      let failed = 1
+    end
+    if trial > 1
+      if decided = 1
+        let high = input
+      else
+        let low = input
+      end
+    end
+    let trial = trial + 1
+  end
+  let found[pass] = (low + high) / 2
+  let pass = pass + 1
+end
+
+if failed = 1
+  echo "comparator_offset: search failed"
+  quit 1
+end
+let offset_mv = found[0] * 1e3
+let offset_check_mv = abs(found[1] - found[0] - inserted) * 1e3
+echo "offset_mv = $&offset_mv"
+echo "offset_check_mv = $&offset_check_mv"
+.endc
+.end

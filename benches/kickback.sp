@@ -1,0 +1,50 @@
+kickback of one decision onto the held top plates
+
+* supplies, reference and bias
+vdd vdd 0 {vdd}
+vrefs vref_src 0 {vref}
+rref vref_src vref 10
+ibias vdd ibias 20u
+xbias ibias tail vdd 0 sar_bias
+
+* inputs at Vid = 0.5 mV, the input nearest zero of the eight
+vinp srcp 0 0.90025
+vinn srcn 0 0.89975
+rinp srcp vinp 1k
+rinn srcn vinn 1k
+
+* sample: four cycles of tracking, then the hold at the rising edge of cycle 4
+vsample sample_src 0 pwl(0 {vdd} 250n {vdd} 250.2n 0)
+rsample sample_src sample 1k
+
+* latch clock, high to reset, evaluates in the low half of cycle 4 and resets again
+* The source is inverted and buffered by a kit inverter, so comp_clk gets a real edge and impedance.
+vclk clkin 0 pulse(0 {vdd} 281.25n 100p 100p 31.15n 1u)
+xclkn comp_clk clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xclkp comp_clk clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* sampler, both arrays at the start code, comparator
+xsampler vinp vinn topp topn sample vdd 0 sar_sampler
+xdacp topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 0 sar_cdac
+xdacn topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 sar_cdac
+xdrvp vdd 0 0 0 0 0 0 0 0 0 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 sar_dac_driver
+xdrvn vdd 0 0 0 0 0 0 0 0 0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 sar_dac_driver
+.include $ROOT/cells/sar_comparator.sp
+xcomp topp topn comp_clk tail q qn vdd 0 sar_comparator
+
+* estimated wire loads of the analog core
+.include $ROOT/cells/sar_analog.sp
+xwires topp topn bp9 bp8 bn9 bn8 sample comp_clk 0 sar_analog_wires
+
+* register input load, two sky130 flip-flop D pins
+xloadn vdd q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xloadp 0 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+
+.control
+save v(topp) v(topn) v(comp_clk)
+tran 10p 375n 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata kickback.txt v(topp) v(topn) v(comp_clk)
+.endc
+.end

@@ -1,0 +1,10 @@
+"""Figures of the kickback bench from its wrdata file."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from urbolt.kickback import main  # noqa: E402
+
+sys.exit(main())

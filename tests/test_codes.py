@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from urbolt.codes import codes_at, eight_inputs, fit_error_lsb, gain_error_pct, rising_steps, sample_times
+
+VREF = 1.0
+IDEAL_STEP = 0.25 * 1024 / (2 * VREF)
+
+
+def ideal_codes(gain=1.0):
+    return np.floor((gain * eight_inputs() / (2 * VREF) + 0.5) * 1024)
+
+
+def test_ideal_converter_figures():
+    codes = ideal_codes()
+    assert list(codes[:2]) == [64, 192]
+    assert rising_steps(codes, IDEAL_STEP) == 7
+    assert fit_error_lsb(eight_inputs(), codes) < 0.5
+    assert abs(gain_error_pct(eight_inputs(), codes, VREF)) < 0.1
+
+
+def test_double_gain_shows_as_gain_error():
+    codes = ideal_codes(gain=2.0)
+    assert gain_error_pct(eight_inputs(), codes, VREF) == pytest.approx(100, abs=0.5)
+
+
+def test_reversed_codes_do_not_rise():
+    assert rising_steps(ideal_codes()[::-1], IDEAL_STEP) == 0
+
+
+def test_stuck_code_counts_no_step():
+    codes = ideal_codes()
+    codes[5] = codes[4]
+    assert rising_steps(codes, IDEAL_STEP) == 6
+
+
+def test_bent_code_found_in_either_place():
+    for place in (1, 6):
+        codes = ideal_codes()
+        codes[place] += 10
+        assert fit_error_lsb(eight_inputs(), codes) > 7
+
+
+def test_codes_read_msb_first():
+    time = np.array([0.0, 1e-6, 2e-6])
+    high = np.full(3, 1.8)
+    low = np.zeros(3)
+    assert list(codes_at(time, [high, low, low], [1e-6], 1.8)) == [4]
+    assert list(codes_at(time, [low, low, high], [1e-6], 1.8)) == [1]
+
+
+def test_mid_level_bit_fails():
+    time = np.array([0.0, 1e-6])
+    with pytest.raises(ValueError, match="not a logic level"):
+        codes_at(time, [np.full(2, 0.9)], [0.5e-6], 1.8)
+
+
+def test_read_outside_waveform_fails():
+    time = np.array([0.0, 1e-6])
+    with pytest.raises(ValueError, match="outside"):
+        codes_at(time, [np.zeros(2)], [2e-6], 1.8)
+
+
+def test_sample_edges_after_reset_only():
+    time = np.linspace(0, 2.9e-6, 2901)
+    sample = np.where((time % 1e-6) < 0.25e-6, 1.8, 0.0)
+    edges = sample_times(time, sample, 1.8)
+    assert edges == pytest.approx([1e-6, 2e-6], abs=2e-9)
+
+
+def test_too_few_codes_fail():
+    with pytest.raises(ValueError):
+        rising_steps([3], IDEAL_STEP)
+    with pytest.raises(ValueError):
+        fit_error_lsb([0, 1], [0, 1])

@@ -1,0 +1,70 @@
+"""Output codes of the converter benches and their straight-line figures."""
+
+import numpy as np
+
+from urbolt.waves import crossings
+
+FULL_SCALE_CODES = 1024
+
+
+def eight_inputs():
+    """Differential DC inputs of the converter benches, in volts."""
+    return np.array([(k - 3.5) * 0.25 + 0.5e-3 for k in range(8)])
+
+
+def sample_times(time, sample, vdd, after=50e-9):
+    """Rising edges of `sample` after `after`: each one closes the frame before it."""
+    edges = crossings(time, sample, vdd / 2, "rise")
+    return edges[edges > after]
+
+
+def codes_at(time, bits, times, vdd, margin=0.1):
+    """Read the binary word carried by `bits` (MSB first) at each of `times`.
+
+    A bit that sits more than `margin` x VDD away from both rails is an
+    unknown or moving output, and is an error rather than a guess.
+    """
+    if len(bits) == 0:
+        raise ValueError("no bits given")
+    codes = []
+    for moment in times:
+        if not time[0] <= moment <= time[-1]:
+            raise ValueError(f"read time {moment:.4g} s outside the waveform")
+        code = 0
+        for index, bit in enumerate(bits):
+            level = float(np.interp(moment, time, bit))
+            if margin * vdd < level < (1 - margin) * vdd:
+                raise ValueError(f"bit {len(bits) - 1 - index} at {level:.3f} V at {moment:.4g} s is not a logic level")
+            code = 2 * code + (level > vdd / 2)
+        codes.append(code)
+    return np.array(codes)
+
+
+def rising_steps(codes, ideal_step):
+    """Steps between neighbouring inputs across which the code rises by half the ideal step."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < 2:
+        raise ValueError("need two or more codes")
+    return int(np.sum(np.diff(codes) >= ideal_step / 2))
+
+
+def line_fit(inputs, codes):
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if inputs.shape != codes.shape or inputs.size < 3:
+        raise ValueError("need three or more inputs, one code each")
+    slope, intercept = np.polyfit(inputs, codes, 1)
+    return slope, intercept
+
+
+def fit_error_lsb(inputs, codes):
+    """Largest distance of the codes from their least-squares line, in LSB."""
+    slope, intercept = line_fit(inputs, codes)
+    return float(np.max(np.abs(np.asarray(codes) - (slope * np.asarray(inputs) + intercept))))
+
+
+def gain_error_pct(inputs, codes, vref):
+    """Fitted slope against the ideal 1024 codes over 2 VREF, in percent."""
+    slope, _ = line_fit(inputs, codes)
+    ideal = FULL_SCALE_CODES / (2 * vref)
+    return float((slope / ideal - 1) * 100)
