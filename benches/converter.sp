@@ -46,6 +46,7 @@ xcore vinp vinn vref ibias sample comp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 d
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 q vdd 0 sar_analog
 
 .control
+* The 0.5 ns step limit avoids a "timestep too small" stop at clock edges.
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

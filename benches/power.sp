@@ -31,12 +31,16 @@ xreg clk rst_n q sample comp_clk dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9
 xcore vinp vinn vref ibias sample comp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 q vdd 0 sar_analog
 
+* The gate-level register has no DC solution with its flops undecided, so the
+* operating point falls back to a transient one. RST_N is held low until 50 ns
+* and the reset frame is left out of the average.
 .control
 save i(vdd) i(vrefsrc) v(vdd) v(vref_src) v(dvalid)
 tran 0.1n 3.03u 0 0.5n
 
 * last two frames, after the reset frame
-* The third DVALID pulse must come, so the register is known to have run.
+* third_frame enters the figure, so a register that never reaches its third
+* DVALID leaves a failed measure and voids the run.
 let supply_power = -i(vdd) * v(vdd)
 let reference_power = -i(vrefsrc) * v(vref_src)
 meas tran supply_w avg supply_power from=1.02u to=3.02u > measures.log

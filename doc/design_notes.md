@@ -1,0 +1,71 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and fix, the attempts recorded against limits that are still missed, and the CPU time of every bench. All figures are from the schematic, run with `signoff sim signoff/urbolt.toml BENCH --corner CORNER` unless a line says otherwise.
+
+## Failures and fixes
+
+### Preamp output common mode too low with pfet_01v8 loads
+The first cut had pfet_01v8 diode loads (5/1). Their |Vt| of about 0.95 V put the output common mode at 0.40 V at tt, and the sizing table gave 0.22 V at slow_cold, which leaves the pair almost no drain voltage. The loads are now pfet_01v8_lvt 10.5/1, giving 0.69 V at slow_cold and 1.40 V at fast_hot (`preamp` bench).
+
+### Preamp thermal noise read 1.5 times low from the tables
+The long-channel noise factor of 2/3 gave 9.0 nV/rtHz where the bench read 13.5. The kit's nfet_01v8 has a factor of 1.5 to 1.7 at this bias. `urbolt/gmid.py` now measures the factor with `.noise` for each sized device, and its fast_hot figure matches the bench.
+
+### StrongARM starved by the preamp common mode
+A regular-threshold PMOS pair saw only 0.58 to 0.77 V of Vsg from the low-threshold preamp loads, and a 1 mV decision took about 30 ns or failed. The latch tail and pair are now pfet_01v8_lvt like the loads.
+
+### Wrong decisions from integration error
+At the default reltol, the delay and offset transients resolved 2 to 4 mV at the latch the wrong way, the offset search was not monotonic and the 3 mV insert read 2.7 mV. The comparator decks set `reltol=1e-4`. The insert now reads within 0.031 mV on every sample.
+
+### Search state lost between transients
+A vector made with `let` after a `tran` belongs to that plot and was dropped with it. The offset search keeps its state in ngspice variables.
+
+### Measures printed as figures
+ngspice's `meas` prints `name = value`, which sign-off reads as a figure. Every deck sends its measure output to a log file in the run folder and prints only its own figures.
+
+### Sampler injection gain over 1.5 %
+Without dummies the held difference was 2.50 % above the input at tt and 3.72 % at fast_hot. Half-width dummies, on during the hold, bring it to 0.92 % and 1.44 %, at the cost of about 0.2 pF of channel on each top plate.
+
+### Kickback hidden by a shared driver
+A first kickback bench drove both arrays from one driver set, which joined their bottom plates and read 8 uV instead of 75 uV. Each array has its own drivers, as in `sar_analog`.
+
+### Co-simulation stalled on a 33-bit output vector
+With the register's 33 outputs in one vector, ngspice 45's Icarus bridge stalled at the first time point whenever one of bits 1 to 31 was high (a probe with one constant high bit stalled for each of the bits tried in that range, and never with 32 bits or fewer). The wrapper's output vector is 32 bits and leaves out DVALID. The converter bench reads DOUT where the next frame starts sampling, because DOUT has then been stable since cycle 14.
+
+### Converter transient stopped with a step too small
+At the cycle-15 edge of the second frame the transient stopped with "timestep too small" on the input source. A maximum step of 0.5 ns in the converter and power decks removed it, and also made the converter run faster.
+
+### Corner parameters in the control block
+`{vdd}` is not expanded inside `.control`, so the power figure came out empty. The power bench multiplies the supply currents by the node voltages instead.
+
+## Missed limits and recorded attempts
+
+### Sampler Ron spread and tracking distortion
+The plan asks for a Ron spread of at most 30 ohm over 0.4 to 1.4 V at slow_cold (DR4), which keeps HD3 near -74 dBc. The transmission gate (nfet_01v8_lvt 40 um and pfet_01v8_lvt 80 um at L = 0.35 um) gives 212.5 ohm and -55.0 dBc there, because at 1.62 V and -40 C both devices are weak near mid-range. The `sampler` bench has no row yet, but this figure alone would keep the model's `sndr` below 56 dB.
+
+| attempt | change | slow_cold Ron spread | slow_cold HD3 |
+|---|---|---|---|
+| 1 | switches doubled to 80 and 160 um | 106 ohm | -60 dBc |
+| 2 | other n to p width ratios at the same total width | 175 to 262 ohm | not run |
+| 3 | switch bodies tied to the input | 76 ohm | -64.6 dBc |
+
+Attempt 1 doubles the switch load on the top plates, which are already at about 0.395 pF of the 0.4 pF budget. Attempt 3 was rejected because the held plate then follows 0.6 % of the input through the body while converting, up to about 3 LSB on the sine. A 30 ohm spread needs a different switch, such as a bootstrapped one, which changes the architecture and needs its own review.
+
+### Comparator noise stretch row
+`noise_uv` is 216.0 uV at fast_hot against the 200 uV stretch row (the binding 300 uV row is met). The preamp alone gives 204 uV there because its thermal noise is 13.9 nV/rtHz, not the 9 nV/rtHz of the budget. About 134 uA of tail, with every width scaled, would reach 9 nV/rtHz, but more than doubles the pair's gate load on the top plates. No attempt has been made yet.
+
+## CPU time per bench
+
+User plus system seconds of one `signoff sim` at tt on this machine, with other runs sharing it.
+
+| bench | CPU at tt |
+|---|---|
+| converter | 45 s |
+| power | 385 s |
+| comparator_delay | 6 to 10 s |
+| comparator_offset | about 12 s a sample, 30 samples |
+| comparator_noise | 3 s |
+| kickback | 9 to 12 s |
+| sampler | 24 to 38 s |
+| dac_driver | 14 to 18 s |
+| preamp | 1.4 s |
+| `make gmid` | 42 s |
