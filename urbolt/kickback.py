@@ -1,11 +1,8 @@
 """Kickback of one comparator decision onto the held top plates."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
+from urbolt.post import report
 from urbolt.waves import crossings, read_wrdata
 
 REFERENCE_LEAD = 0.2e-9
@@ -46,15 +43,4 @@ def analyse(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = analyse(Path(folder) / "kickback.txt")
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("kickback.txt", analyse)

@@ -1,11 +1,8 @@
 """Track-and-hold transfer and tracking distortion of the sampler."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
+from urbolt.post import report
 from urbolt.waves import crossings, read_wrdata
 
 HOLD_INPUTS = [(k - 3.5) * 0.25 + 0.5e-3 for k in range(8)]
@@ -69,15 +66,4 @@ def analyse(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = analyse(Path(folder) / "sampler.txt")
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("sampler.txt", analyse)

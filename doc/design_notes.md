@@ -19,6 +19,9 @@ At the default reltol, the delay and offset transients resolved 2 to 4 mV at the
 ### Search state lost between transients
 A vector made with `let` after a `tran` belongs to that plot and was dropped with it. The offset search keeps its state in ngspice variables.
 
+### Offset search and the mismatch draw
+The offset search steps the input with `alter` on the source, so every step of a sample sees the same devices, and each sample repeats the search with 3 mV inserted in series (row offset_search, at most 0.031 mV off over the 30 samples). A probe deck outside the tree (one nfet_01v8 and a resistor, four samples) also read the drain voltage before and after `alterparam` with `reset` inside one sample run of `signoff sim`. It moved by under 0.001 mV, while the samples differed by 1.6 mV sigma, so that route keeps the draw as well in our runs.
+
 ### Measures printed as figures
 ngspice's `meas` prints `name = value`, which sign-off reads as a figure. Every deck sends its measure output to a log file in the run folder and prints only its own figures.
 
