@@ -1,0 +1,33 @@
+* preamp input charge against the held difference, quasi-static ramp
+
+* supplies and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 20u
+
+* input ramp
+* Vid goes from -0.9 V to +0.9 V in 2 us around 0.9 V common mode, slow
+* against the preamp's 1 ns, so the gate current is the charge slope alone.
+vinp srcp 0 pwl(0 0.45 0.2u 0.45 2.2u 1.35 2.4u 1.35)
+vinn srcn 0 pwl(0 1.35 0.2u 1.35 2.2u 0.45 2.4u 0.45)
+rsrcp srcp topp 1k
+rsrcn srcn topn 1k
+
+* zero-volt probes for the gate currents
+vgatep topp gatep 0
+vgaten topn gaten 0
+
+xbias ibias tail vdd 0 sar_bias
+xpreamp gatep gaten outp outn tail vdd 0 sar_preamp
+
+* latch held in reset
+xlatch outp outn vdd setn resetn vdd 0 sar_strongarm
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save topp topn vgatep#branch vgaten#branch
+tran 1n 2.4u 0 2n
+wrdata gate_charge.txt v(topp) v(topn) i(vgatep) i(vgaten)
+.endc
+.end

@@ -56,6 +56,9 @@ Attempt 1 doubles the switch load on the top plates, which are already at about 
 ### Comparator noise stretch row
 `noise_uv` is 216.0 uV at fast_hot against the 200 uV stretch row (the binding 300 uV row is met). The preamp alone gives 204 uV there because its thermal noise is 13.9 nV/rtHz, not the 9 nV/rtHz of the budget. About 134 uA of tail, with every width scaled, would reach 9 nV/rtHz, but more than doubles the pair's gate load on the top plates. No attempt has been made yet.
 
+## Preamp gate charge at the balanced decision
+The `gate_charge` bench ramps the held difference slowly from -0.9 to +0.9 V on the biased preamp (with the latch load) and integrates both gate currents. After a straight-line fit, which only scales the held difference, the differential charge left over peaks at 5.3 fC at tt, 5.2 fC at slow_cold and 5.0 fC at fast_hot (schematic). At fast_hot it is odd in the input, reaches about 4 fC at 0.2 V as one device of the pair cuts off, and turns back to -4.9 fC at full scale. On 8.4 pF a side that is a differential error of 1.26 mV (0.65 LSB) at tt between the hold and a balanced decision. The eight DC codes cannot show it, so it is left for the model, whose input transfer must be fitted at balance with the preamp connected.
+
 ## CPU time per bench
 
 User plus system seconds of one `signoff sim` at tt on this machine, with other runs sharing it.
@@ -71,4 +74,5 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 | sampler | 24 to 38 s |
 | dac_driver | 14 to 18 s |
 | preamp | 1.4 s |
+| gate_charge | 2 s |
 | `make gmid` | 42 s |
