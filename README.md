@@ -17,7 +17,7 @@ Urbolt is a 10-bit, 1 MS/s differential successive-approximation converter macro
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The rows are the specification's and come from `signoff run signoff/urbolt.toml` on this tree. Gain error and the block figures come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER` with the same decks.
+Every figure below is from the schematic (no block is drawn yet). All but the last block figure come from one `signoff run signoff/urbolt.toml` on this tree, which also prints the gain error and the sampler's HD3 from the same benches. The gate-charge figure comes from `signoff sim signoff/urbolt.toml gate_charge --corner CORNER`.
 
 | figure | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -31,6 +31,7 @@ Every figure below is from the schematic (no block is drawn yet). The rows are t
 | power at 1 MS/s | at most 0.55 mW | 0.210 | | | `power`, schematic with the register in the kit's cells |
 | sampler Ron spread, 0.4 to 1.4 V | plan target 30 ohm | 50.6 | 212.5 | 21.5 | `sampler`, schematic |
 | sampler HD3 at 491 kHz | plan target -74 dBc | -69.4 | -55.0 | -79.1 | `sampler`, schematic |
+| preamp nonlinear gate charge at balance | none yet | 0.65 LSB | 0.64 LSB | 0.61 LSB | `gate_charge`, schematic |
 | SNDR | at least 56 dB | | | | model not built |
 
 The comparator delay, the kickback and the codes are bound with the extracted comparator, which is not drawn yet, so these rows stand on the schematic and stay on the open list. The sampler misses its Ron target at slow_cold, which the SNDR row will feel (see the design notes). Open items are listed in `signoff/pending`, and the design failures, attempts and CPU times of each bench in `doc/design_notes.md`. The review findings and the runs that cover them are in `doc/design_review.rst`.
