@@ -7,7 +7,7 @@ all: rtl
 
 include $(sort $(wildcard mk/*.mk))
 
-test: rtl cdac-check
+test: rtl cdac-check gmid-check
 	python3 -m pytest -q tests
 
 convert: rtl

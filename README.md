@@ -78,7 +78,7 @@ The main job converts the eight DC inputs at the typical corner with the co-simu
 make convert
 ```
 
-The tests (Python measurement tests, and the generated array netlist against its generator):
+The tests (Python measurement tests, and the generated array netlist and sizing table against their generators):
 
 ```
 make test
