@@ -14,13 +14,13 @@ The long-channel noise factor of 2/3 gave 9.0 nV/rtHz where the bench read 13.5.
 A regular-threshold PMOS pair saw only 0.58 to 0.77 V of Vsg from the low-threshold preamp loads, and a 1 mV decision took about 30 ns or failed. The latch tail and pair are now pfet_01v8_lvt like the loads.
 
 ### Wrong decisions from integration error
-At the default reltol, the delay and offset transients resolved 2 to 4 mV at the latch the wrong way, the offset search was not monotonic and the 3 mV insert read 2.7 mV. The comparator decks set `reltol=1e-4`. The insert now reads within 0.031 mV on every sample.
+At the default reltol, the delay and offset transients resolved 2 to 4 mV at the latch the wrong way, the offset search was not monotonic and the 3 mV insert read 2.7 mV. The comparator decks set `reltol=1e-4`. The insert now reads within 0.031 mV on every sample run so far.
 
 ### Search state lost between transients
 A vector made with `let` after a `tran` belongs to that plot and was dropped with it. The offset search keeps its state in ngspice variables.
 
 ### Offset search and the mismatch draw
-The offset search steps the input with `alter` on the source, so every step of a sample sees the same devices, and each sample repeats the search with 3 mV inserted in series (row offset_search, at most 0.031 mV off over the 30 samples). A probe deck outside the tree (one nfet_01v8 and a resistor, four samples) also read the drain voltage before and after `alterparam` with `reset` inside one sample run of `signoff sim`. It moved by under 0.001 mV, while the samples differed by 1.6 mV sigma, so that route keeps the draw as well in our runs.
+The offset search steps the input with `alter` on the source, so every step of a sample sees the same devices, and each sample repeats the search with 3 mV inserted in series (row offset_search, at most 0.027 mV off over the 30 samples at tt). A probe deck outside the tree (one nfet_01v8 and a resistor, four samples) also read the drain voltage before and after `alterparam` with `reset` inside one sample run of `signoff sim`. It moved by under 0.001 mV, while the samples differed by 1.6 mV sigma, so that route keeps the draw as well in our runs.
 
 ### Measures printed as figures
 ngspice's `meas` prints `name = value`, which sign-off reads as a figure. Every deck sends its measure output to a log file in the run folder and prints only its own figures.
