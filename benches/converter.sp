@@ -10,7 +10,7 @@ rref vref_src vref 10
 iib vdd ibias 20u
 
 * inputs
-* Vid = (k - 3.5) x 0.25 V + 0.5 mV for frame k, changed 40 ns before the frame starts
+* Vid = (k - 3.5) x 0.25 V + 0.5 mV for frame k, changed 60 ns before the frame starts
 vinp inp_src 0 pwl(0 0.46275 960n 0.46275 961n 0.58775 1960n 0.58775 1961n 0.71275
 + 2960n 0.71275 2961n 0.83775 3960n 0.83775 3961n 0.96275 4960n 0.96275 4961n 1.08775
 + 5960n 1.08775 5961n 1.21275 6960n 1.21275 6961n 1.33775)

@@ -22,12 +22,16 @@ xpreamp gatep gaten outp outn tail vdd 0 sar_preamp
 * latch held in reset
 xlatch outp outn vdd setn resetn vdd 0 sar_strongarm
 
+* one array on the same ramp, for its capacitance at this corner
+vplate plate 0 pwl(0 0.45 0.2u 0.45 2.2u 1.35 2.4u 1.35)
+xarray plate 0 0 0 0 0 0 0 0 0 0 0 sar_cdac
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save topp topn vgatep#branch vgaten#branch
+save topp topn vgatep#branch vgaten#branch vplate#branch v(plate)
 tran 1n 2.4u 0 2n
-wrdata gate_charge.txt v(topp) v(topn) i(vgatep) i(vgaten)
+wrdata gate_charge.txt v(topp) v(topn) i(vgatep) i(vgaten) v(plate) i(vplate)
 .endc
 .end

@@ -98,8 +98,8 @@ Second review of the plan
      - The model's input transfer is to be fitted from input to balanced
        decision with the biased preamp connected, on a fine input grid, and
        the term enters the noise and linearity budget. The ``gate_charge``
-       run found 5.3 fC peak at tt (1.26 mV, 0.65 LSB), about half the
-       estimate in the finding.
+       run found 5.3 fC peak at tt (0.66 LSB, and 0.78 LSB at fast_hot),
+       about half the estimate in the finding.
      - ``gate_charge`` (run by hand, no row); open until the model is built
        (pending list)
    * - DR10

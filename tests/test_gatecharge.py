@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from urbolt.gatecharge import LSB_V, analyse, charge, nonlinear_charge
+from urbolt.gatecharge import LSB_V, analyse, charge, nonlinear_charge, plate_capacitance
 
 
 def test_charge_of_constant_current():
@@ -38,15 +38,44 @@ def test_no_range_fails():
         nonlinear_charge(np.zeros(50), np.zeros(50), np.zeros(50))
 
 
-def write_ramp(path, peak_charge):
+def test_plate_capacitance_known():
+    time = np.linspace(0, 2e-6, 201)
+    voltage = np.linspace(0.45, 1.35, 201)
+    current = np.full(201, 8e-12 * 0.9 / 2e-6)
+    assert plate_capacitance(time, voltage, current) == pytest.approx(8e-12)
+
+
+def test_plate_capacitance_needs_a_swing():
+    time = np.linspace(0, 2e-6, 201)
+    with pytest.raises(ValueError, match="swings"):
+        plate_capacitance(time, np.full(201, 0.9), np.full(201, 1e-6))
+
+
+def test_plate_capacitance_implausible_fails():
+    time = np.linspace(0, 2e-6, 201)
+    with pytest.raises(ValueError, match="plausible"):
+        plate_capacitance(time, np.linspace(0.45, 1.35, 201), np.full(201, 1e-3))
+
+
+def write_ramp(path, peak_charge, array=8e-12):
     time = np.linspace(0, 2.4e-6, 2401)
     difference = np.clip((time - 0.2e-6) / 2e-6 * 1.8 - 0.9, -0.9, 0.9)
     shape = np.tanh(difference / 0.1) - difference / 0.9
     gate = np.gradient(peak_charge * shape / 2, time)
-    rows = ["time v(topp) v(topn) i(vgatep) i(vgaten)"]
-    for values in zip(time, 0.9 + difference / 2, 0.9 - difference / 2, gate, -gate):
+    plate = 0.9 + difference / 2
+    plate_current = np.gradient(array * plate, time)
+    rows = ["time v(topp) v(topn) i(vgatep) i(vgaten) v(plate) i(vplate)"]
+    for values in zip(time, plate, 0.9 - difference / 2, gate, -gate, plate, plate_current):
         rows.append(" ".join(f"{value:.9e}" for value in values))
     path.write_text("\n".join(rows) + "\n")
+
+
+def test_smaller_array_gives_larger_error(tmp_path):
+    write_ramp(tmp_path / "large.txt", 10e-15, array=8e-12)
+    write_ramp(tmp_path / "small.txt", 10e-15, array=4e-12)
+    large = analyse(tmp_path / "large.txt")
+    small = analyse(tmp_path / "small.txt")
+    assert small["balance_error_mv"] == pytest.approx(2 * large["balance_error_mv"], rel=0.02)
 
 
 def test_file_figures_scale_with_charge(tmp_path):
@@ -55,7 +84,8 @@ def test_file_figures_scale_with_charge(tmp_path):
     one = analyse(tmp_path / "one.txt")
     two = analyse(tmp_path / "two.txt")
     assert two["nonlinear_charge_fc"] == pytest.approx(2 * one["nonlinear_charge_fc"], rel=0.02)
-    assert one["balance_error_mv"] == pytest.approx(2 * one["nonlinear_charge_fc"] * 1e-15 / 8.4e-12 * 1e3)
+    assert one["array_pf"] == pytest.approx(8.0, rel=0.01)
+    assert one["balance_error_mv"] == pytest.approx(2 * one["nonlinear_charge_fc"] * 1e-15 / 8e-12 * 1e3, rel=0.01)
     assert one["balance_error_lsb"] == pytest.approx(one["balance_error_mv"] * 1e-3 / LSB_V)
 
 
@@ -65,6 +95,6 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_short_file_fails(tmp_path):
-    (tmp_path / "short.txt").write_text("time v(topp) v(topn) i(vgatep) i(vgaten)\n0 0 0 0 0\n1e-9 0 0 0 0\n")
+    (tmp_path / "short.txt").write_text("time v(topp) v(topn) i(vgatep) i(vgaten) v(plate) i(vplate)\n0 0 0 0 0 0 0\n1e-9 0 0 0 0 0 0\n")
     with pytest.raises(ValueError, match="ramp"):
         analyse(tmp_path / "short.txt")

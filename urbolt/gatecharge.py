@@ -29,12 +29,28 @@ def nonlinear_charge(difference, charge_p, charge_n):
     return differential - (slope * difference + intercept)
 
 
-def analyse(path, plate_capacitance=8.4e-12):
-    time, waves = read_wrdata(path, ["v(topp)", "v(topn)", "i(vgatep)", "i(vgaten)"])
+def plate_capacitance(time, voltage, current):
+    """Capacitance of the array from the charge drawn over a voltage ramp."""
+    swing = voltage[-1] - voltage[0]
+    if abs(swing) < 0.1:
+        raise ValueError("the array ramp swings less than 0.1 V")
+    capacitance = abs(charge(time, current)[-1] / swing)
+    if not 1e-12 < capacitance < 20e-12:
+        raise ValueError(f"array capacitance {capacitance:.3g} F is not plausible")
+    return capacitance
+
+
+def analyse(path):
+    names = ["v(topp)", "v(topn)", "i(vgatep)", "i(vgaten)", "v(plate)", "i(vplate)"]
+    time, waves = read_wrdata(path, names)
     inside = (time >= RAMP[0]) & (time <= RAMP[1])
     if np.count_nonzero(inside) < 10:
         raise ValueError(f"{path}: the ramp from {RAMP[0]} to {RAMP[1]} s is not in the waveform")
     time = time[inside]
+
+    # the array alone, without the top-plate parasitics, so the error is not understated
+    array = plate_capacitance(time, waves["v(plate)"][inside], waves["i(vplate)"][inside])
+
     difference = waves["v(topp)"][inside] - waves["v(topn)"][inside]
     residual = nonlinear_charge(
         difference,
@@ -44,8 +60,13 @@ def analyse(path, plate_capacitance=8.4e-12):
 
     # both plates move, so the differential error is twice one side's
     peak = float(np.max(np.abs(residual)))
-    error = 2 * peak / plate_capacitance
-    return {"nonlinear_charge_fc": peak * 1e15, "balance_error_mv": error * 1e3, "balance_error_lsb": error / LSB_V}
+    error = 2 * peak / array
+    return {
+        "nonlinear_charge_fc": peak * 1e15,
+        "array_pf": array * 1e12,
+        "balance_error_mv": error * 1e3,
+        "balance_error_lsb": error / LSB_V,
+    }
 
 
 def main():

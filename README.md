@@ -31,7 +31,7 @@ Every figure below is from the schematic (no block is drawn yet). All but the la
 | power at 1 MS/s | at most 0.55 mW | 0.210 | | | `power`, schematic with the register in the kit's cells |
 | sampler Ron spread, 0.4 to 1.4 V | plan target 30 ohm | 50.6 | 212.5 | 21.5 | `sampler`, schematic |
 | sampler HD3 at 491 kHz | plan target -74 dBc | -69.4 | -55.0 | -79.1 | `sampler`, schematic |
-| preamp nonlinear gate charge at balance | none yet | 0.65 LSB | 0.64 LSB | 0.61 LSB | `gate_charge`, schematic |
+| preamp nonlinear gate charge at balance | none yet | 0.66 LSB | 0.54 LSB | 0.78 LSB | `gate_charge`, schematic |
 | SNDR | at least 56 dB | | | | model not built |
 
 The comparator delay, the kickback and the codes are bound with the extracted comparator, which is not drawn yet, so these rows stand on the schematic and stay on the open list. The sampler misses its Ron target at slow_cold, which the SNDR row will feel (see the design notes). Open items are listed in `signoff/pending`, and the design failures, attempts and CPU times of each bench in `doc/design_notes.md`. The review findings and the runs that cover them are in `doc/design_review.rst`.

@@ -57,7 +57,7 @@ Attempt 1 doubles the switch load on the top plates, which are already at about 
 `noise_uv` is 216.0 uV at fast_hot against the 200 uV stretch row (the binding 300 uV row is met). The preamp alone gives 204 uV there because its thermal noise is 13.9 nV/rtHz, not the 9 nV/rtHz of the budget. About 134 uA of tail, with every width scaled, would reach 9 nV/rtHz, but more than doubles the pair's gate load on the top plates. No attempt has been made yet.
 
 ## Preamp gate charge at the balanced decision
-The `gate_charge` bench ramps the held difference slowly from -0.9 to +0.9 V on the biased preamp (with the latch load) and integrates both gate currents. After a straight-line fit, which only scales the held difference, the differential charge left over peaks at 5.3 fC at tt, 5.2 fC at slow_cold and 5.0 fC at fast_hot (schematic). At fast_hot it is odd in the input, reaches about 4 fC at 0.2 V as one device of the pair cuts off, and turns back to -4.9 fC at full scale. On 8.4 pF a side that is a differential error of 1.26 mV (0.65 LSB) at tt between the hold and a balanced decision. The eight DC codes cannot show it, so it is left for the model, whose input transfer must be fitted at balance with the preamp connected.
+The `gate_charge` bench ramps the held difference slowly from -0.9 to +0.9 V on the biased preamp (with the latch load) and integrates both gate currents. After a straight-line fit, which only scales the held difference, the differential charge left over peaks at 5.3 fC at tt, 5.2 fC at slow_cold and 5.0 fC at fast_hot (schematic). At fast_hot it is odd in the input, reaches about 4 fC at 0.2 V as one device of the pair cuts off, and turns back to -4.9 fC at full scale. The bench also measures one array on the same ramp (8.19, 10.02 and 6.61 pF), and on the array alone, without the top-plate parasitics so as not to understate it, the charge is a differential error between the hold and a balanced decision of 1.29 mV (0.66 LSB) at tt, 1.05 mV (0.54 LSB) at slow_cold and 1.52 mV (0.78 LSB) at fast_hot. A first version divided by a fixed 8.4 pF at every corner and read 0.61 LSB at fast_hot, so the array is now measured at the corner. The eight DC codes cannot show it, so it is left for the model, whose input transfer must be fitted at balance with the preamp connected.
 
 ## CPU time per bench
 

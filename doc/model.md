@@ -19,4 +19,4 @@ Every parameter comes from a block run at the same corner as the model run, made
 
 The preamp pair loads the top plates with about 140 fF of gate a side. At a held full-scale input one device carries the whole tail and the other is off, while at the last decisions the pair is balanced, so the gate charge on the top plates changes nonlinearly between the hold and the decision. A held-voltage transfer, Ron(V) and constant DAC weights cannot show this.
 
-The `gate_charge` bench measures the charge alone, on the biased preamp with a slow ramp of the held difference: 5.3 fC at tt after a straight-line fit, or 1.26 mV (0.65 LSB) differential on 8.4 pF a side (schematic). The model's input transfer must therefore be fitted from the input to the balanced decision with the biased preamp connected: sample, switch the DAC back near balance, and record the residual on a fine input grid. The term is added to the noise and linearity budget next to the sampler's tracking distortion.
+The `gate_charge` bench measures the charge alone, on the biased preamp with a slow ramp of the held difference: 5.3 fC at tt after a straight-line fit, or 1.29 mV (0.66 LSB) differential on the 8.19 pF array of that corner, and 0.78 LSB at fast_hot where the array is smallest (schematic). The model's input transfer must therefore be fitted from the input to the balanced decision with the biased preamp connected: sample, switch the DAC back near balance, and record the residual on a fine input grid. The term is added to the noise and linearity budget next to the sampler's tracking distortion.
