@@ -25,7 +25,7 @@ xclkp comp_clk clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 
 
 * device under test
 .include $ROOT/cells/sar_comparator.sp
-xcomp topp topn comp_clk tail q qn vdd 0 sar_comparator
+xcomp topp topn comp_clk 0 tail q qn vdd 0 sar_comparator
 
 * register input load, two sky130 flip-flop D pins
 xloadn vdd q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26

@@ -17,11 +17,18 @@ xtopp topp 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 xtopn topn 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * preamp, loaded by the real latch, held in reset
+* The comparator's blocks are placed one by one with a bench copy of their wiring, because
+* the noise row is judged on the schematic while the drawn comparator is extracted.
 vhold holdin 0 0
 xholdn comp_clk holdin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xholdp comp_clk holdin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.include $ROOT/cells/sar_comparator.sp
-xcomp topp topn comp_clk tail q qn vdd 0 sar_comparator
+xpreamp topp topn outp outn tail 0 vdd 0 sar_preamp
+xlatch outp outn comp_clk setn resetn vdd 0 sar_strongarm
+xhold setn resetn q qn vdd 0 sar_srlatch
+
+* wiring between the blocks, preamp to latch about 40 um of metal 2 a side
+xwirep outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xwiren outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * latch copy in its integration phase
 * Its inputs are set to the preamp's output common mode once the operating point is known.
@@ -47,7 +54,7 @@ xtime timep timen time_clk time_setn time_resetn vdd 0 sar_strongarm
 .control
 * preamp operating point and gain
 op
-let out_cm = (v(xcomp.outp) + v(xcomp.outn)) / 2
+let out_cm = (v(outp) + v(outn)) / 2
 let half_vdd = v(vdd) / 2
 let time_high = out_cm + 0.5m
 let time_low = out_cm - 0.5m
@@ -58,7 +65,7 @@ alter vcopyn dc = $&out_cm
 alter vtimep dc = $&time_high
 alter vtimen dc = $&time_low
 ac lin 1 1k 1k
-let preamp_gain = mag(v(xcomp.outp) - v(xcomp.outn))
+let preamp_gain = mag(v(outp) - v(outn))
 set preamp_gain = "$&preamp_gain"
 
 * integration time
@@ -73,7 +80,7 @@ set t_int = "$&t_int"
 set fint = "$&fint"
 
 * preamp noise, output over the band divided by the gain
-noise v(xcomp.outp, xcomp.outn) vinp dec 20 1k 10g
+noise v(outp, outn) vinp dec 20 1k 10g
 setplot noise2
 let preamp_out = onoise_total
 set preamp_out = "$&preamp_out"

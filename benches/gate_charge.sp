@@ -16,8 +16,11 @@ rsrcn srcn topn 1k
 vgatep topp gatep 0
 vgaten topn gaten 0
 
+* preamp as it is at the hold, tail pulled up
+* The charge that counts is the one frozen when the switches open. At balance the pair's
+* charge is the same for every code, so only the nonlinear part of this one is an error.
 xbias ibias tail vdd 0 sar_bias
-xpreamp gatep gaten outp outn tail vdd 0 sar_preamp
+xpreamp gatep gaten outp outn tail vdd vdd 0 sar_preamp
 
 * latch held in reset
 xlatch outp outn vdd setn resetn vdd 0 sar_strongarm

@@ -30,7 +30,7 @@ xdacn topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 sar_cdac
 xdrvp vdd 0 0 0 0 0 0 0 0 0 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 sar_dac_driver
 xdrvn vdd 0 0 0 0 0 0 0 0 0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 sar_dac_driver
 .include $ROOT/cells/sar_comparator.sp
-xcomp topp topn comp_clk tail q qn vdd 0 sar_comparator
+xcomp topp topn comp_clk sample tail q qn vdd 0 sar_comparator
 
 * estimated wire loads of the analog core
 .include $ROOT/cells/sar_analog.sp

@@ -21,7 +21,7 @@ vtail tail sink 0
 
 * device under test
 xbias ibias sink vdd 0 sar_bias
-xpreamp gatep topn outp outn tail vdd 0 sar_preamp
+xpreamp gatep topn outp outn tail 0 vdd 0 sar_preamp
 
 * latch held in reset
 xlatch outp outn vdd setn resetn vdd 0 sar_strongarm

@@ -13,7 +13,7 @@ xdrvn dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn
 
 * comparator
 xbias ibias tail vdd vss sar_bias
-xcomp topp topn comp_clk tail q qn vdd vss sar_comparator
+xcomp topp topn comp_clk sample tail q qn vdd vss sar_comparator
 
 xwires topp topn bp9 bp8 bn9 bn8 sample comp_clk vss sar_analog_wires
 .ends

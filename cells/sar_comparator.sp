@@ -1,6 +1,6 @@
 * Comparator: preamp, StrongARM latch and SR latch
-.subckt sar_comparator inp inn clk tail q qn vdd vss
-xpreamp inp inn outp outn tail vdd vss sar_preamp
+.subckt sar_comparator inp inn clk sample tail q qn vdd vss
+xpreamp inp inn outp outn tail sample vdd vss sar_preamp
 xlatch outp outn clk setn resetn vdd vss sar_strongarm
 xhold setn resetn q qn vdd vss sar_srlatch
 xwires outp outn setn resetn q qn vss sar_comparator_wires

@@ -1,5 +1,5 @@
 * Comparator preamplifier
-.subckt sar_preamp inp inn outp outn tail vdd vss
+.subckt sar_preamp inp inn outp outn tail sample vdd vss
 
 * input pair, 4 x 10/0.5 a side: gm/ID 20 at 30 uA, W L of 20 um^2 (sizing table)
 xinp1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -17,7 +17,24 @@ xinn4 outp inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.5
 xloadp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=1 as=3.045 ad=3.045 ps=21.58 pd=21.58
 xloadn outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=1 as=3.045 ad=3.045 ps=21.58 pd=21.58
 
-* band limit, 7.4 x 7.4 um (114 fF) on 88 fF of parasitics for 150 MHz (sizing table)
-xcapp outp vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
-xcapn outn vss sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
+* band limit, 9.9 x 9.9 um (201 fF) on 88 fF of parasitics for 105 MHz (sizing table)
+* The pair's thermal noise is integrated up to this pole, and 150 MHz left 216 uV at fast_hot.
+xcapp outp vss sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcapn outn vss sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+
+* tail pull-up while tracking
+* With the tail at VDD both pair devices are off and their gate charge is linear in the
+* input (0.05 fC left after a line fit, against 5.3 fC with the tail on). A conducting
+* pair at the hold leaves an S-shaped error of up to 0.8 LSB once the DAC balances it.
+xpull tail pull vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* release delay
+* The pull-up lets go 2.6 to 3.3 ns after sample falls, so the sampling switches are open
+* before the tail current returns. The long middle stage sets the delay.
+xdly1n sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdly1p sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xdly2n sample_d sample_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdly2p sample_d sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdly3n pull sample_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdly3p pull sample_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends sar_preamp

@@ -46,7 +46,9 @@ CORNERS = {
 TAIL_CURRENT = 60e-6
 BIAS_CURRENT = 20e-6
 GAIN = 3.0
-POLE_HZ = 150e6
+# The pole sits near 105 MHz rather than the first 150 MHz, because the preamp's
+# thermal noise is integrated up to it and 150 MHz left 216 uV at fast_hot.
+POLE_HZ = 105e6
 NOISE_TARGET_NV = 9.0
 INPUT_CM_V = 0.9
 PAIR_AREA_MIN_UM2 = 20.0

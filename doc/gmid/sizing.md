@@ -23,9 +23,9 @@ The preamplifier is an nfet_01v8 pair with diode-connected pfet_01v8_lvt loads, 
 | mirror unit W | 22 | um | 20 uA / Id/W at gm/ID 15, L 2, to 1 um |
 | mirror Vdsat | 0.134 | V | 2 / (gm/ID) |
 | tail node | 0.269 | V | 0.9 V - pair Vgs |
-| output node C | 202 | fF | gm3 / (2 pi 150 MHz) |
+| output node C | 289 | fF | gm3 / (2 pi 105 MHz) |
 | output parasitics | 88 | fF | preamp testbench at tt with the band-limiting capacitors removed |
-| MIM side | 7.4 | um | square cap_mim_m3_1 for the remaining 114 fF |
+| MIM side | 9.9 | um | square cap_mim_m3_1 for the remaining 201 fF |
 | pair noise factor, tt | 1.6 |  | kit .noise at 1 GHz, drain noise / 4kT gm, one finger |
 | load noise factor, tt | 0.923 |  | kit .noise at 1 GHz, drain noise / 4kT gm |
 | input noise at 27 C, tt | 10.2 | nV/rtHz | 2 x 4kT (gamma1 + gamma3 gm3/gm1) / gm1, thermal |
@@ -54,7 +54,7 @@ The preamplifier is an nfet_01v8 pair with diode-connected pfet_01v8_lvt loads, 
 | pair, each side | nfet_01v8 | 10 | 0.5 | 4 |
 | load, each side | pfet_01v8_lvt | 10.5 | 1 | 1 |
 | mirror unit | nfet_01v8 | 22 | 2 | 1 diode, 3 output |
-| band-limiting capacitor, each side | cap_mim_m3_1 | 7.4 | 7.4 | 1 |
+| band-limiting capacitor, each side | cap_mim_m3_1 | 9.9 | 9.9 | 1 |
 
 The loads are low-threshold devices because the pfet_01v8 threshold leaves the pair almost no drain voltage at slow_cold (see the two output common-mode rows above). The latch's PMOS input pair must then be of the same low-threshold kind, so that it sees the loads' Vsg at every corner.
 
