@@ -34,7 +34,7 @@ xcomp topp topn comp_clk sample tail q qn vdd 0 sar_comparator
 
 * estimated wire loads of the analog core
 .include $ROOT/cells/sar_analog.sp
-xwires topp topn bp9 bp8 bn9 bn8 sample comp_clk 0 sar_analog_wires
+xwires topp topn bp9 bp8 bn9 bn8 sample comp_clk q qn 0 sar_analog_wires
 
 * register input load, two sky130 flip-flop D pins
 xloadn vdd q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26

@@ -122,3 +122,86 @@ Second review of the plan
        inserted in series with the input and prints the error of the
        difference.
      - ``comparator_offset`` (project row offset_search)
+
+Review after the first build
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - A 128-frame sine through the whole converter on transistors read
+       54.4 dB at tt and 52.5 dB at the other corners. The charge on the top
+       plates changed nonlinearly between the hold and the last decision,
+       mostly the preamp pair's gate charge, with the switches' injection
+       and the dummies' channels on top.
+     - critical
+     - The preamp tail is pulled to VDD while tracking and let go about
+       3 ns after the hold, so the pair is off when the charge is frozen and
+       its charge is linear in the input. The ``front_end`` bench reads the
+       held input at the last decision's DAC state and holds its departure
+       from a line to 0.25 LSB.
+     - ``front_end`` (row front_end_transfer); ``gate_charge``; ``make sine``
+       at three corners, recorded in the design notes
+   * - DR13
+     - With switched wells, the main nfet conducts to 1.07 V at slow_cold
+       while its half-width dummy with the body at VSS is off above 0.90 V,
+       which leaves a bump of about 0.43 LSB near Vid = 0.34 V.
+     - major
+     - Each well returns to its rail about 1 ns before the switch gates
+       open, so switch and dummy turn off with the same body.
+     - ``sampler`` (cubic residue); ``front_end``
+   * - DR14
+     - Switch width for -70 dBc adds 0.22 to 0.29 pF to each top plate and
+       pulls the full scale at fast_hot below the sine's 0.9 V peak.
+     - major
+     - The tracking target is -66 dBc at every corner, and width is bought
+       only while a VREF / (1 + k) stays above 0.92 V.
+     - ``sampler`` (``hd3_dbc``); ``converter`` (``gain_error_pct``);
+       ``make sine`` (lowest and highest code)
+   * - DR15
+     - A noise-free 128-frame sine cannot resolve a harmonic near -70 dBc
+       (about +-3 dB).
+     - minor
+     - 128 frames while iterating, one 1024-frame run at the worst corner to
+       close the work.
+     - ``make sine FRAMES=1024``, recorded
+   * - DR16
+     - A model that takes only the held transfer would read 0.5 dB high even
+       at the 0.25 LSB limit.
+     - minor
+     - The ``front_end`` bench writes its residual curve for the model to
+       take as an input-dependent offset.
+     - ``front_end`` (``front_end_residual.txt``); ``model`` and
+       ``agreement`` once built
+   * - DR17
+     - The preamp tail sits close to the mirror's saturation voltage at
+       slow_cold, and at slow and hot with 1.62 V the current may fall.
+     - minor
+     - The preamp bench prints the tail current, held within 10 % of 60 uA
+       at -40, 27 and 125 C at every corner, which includes slow and hot at
+       1.62 V.
+     - ``preamp`` (row tail_current); the crossing table
+   * - DR18
+     - The drawn comparator's schematic still held its wire estimates, so
+       LVS would fail on a clean layout, or the benches would run the
+       schematic without a word.
+     - major
+     - The wire instance goes in the same change that gives the comparator
+       its layout key. The noise bench places the preamp and latch one by
+       one with a bench copy of their wiring, because its row is judged on
+       the schematic.
+     - ``signoff/comparator.toml`` (lvs); the notes of ``signoff run``
+   * - DR19
+     - The latch copy in the noise bench could keep old devices after the
+       latch is resized.
+     - minor
+     - A test compares the copy's devices and sizes with the cell's, apart
+       from the documented cuts.
+     - ``tests/test_strongarm_copy.py`` in ``make test``

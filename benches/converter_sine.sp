@@ -1,0 +1,62 @@
+* Urbolt converter, coherent 1.8 V pp sine with the co-simulated register
+
+.include $ROOT/cells/sar_comparator.sp
+.include $ROOT/cells/sar_analog.sp
+
+* record length
+* The sine target sets both with --at, and its post script checks them.
+.param frames=128
+.param cycles=63
+.param fsine={cycles/(frames*1u)}
+
+* supplies
+vdd vdd 0 {vdd}
+vrefsrc vref_src 0 {vref}
+rref vref_src vref 10
+iib vdd ibias 20u
+
+* inputs
+vinp inp_src 0 sin(0.9 0.45 {fsine} 0 0 0)
+vinn inn_src 0 sin(0.9 0.45 {fsine} 0 0 180)
+rinp inp_src vinp 1k
+rinn inn_src vinn 1k
+
+* clock and reset
+* Frame k starts at 20 ns + k x 1 us, on the edge that the reset holds at cycle 0.
+vclk clk 0 pulse(0 {vdd} 20n 0.2n 0.2n 31.05n 62.5n)
+vrst rst_n 0 pwl(0 0 50n 0 50.2n {vdd})
+
+* register
+aadc [clk rst_n q] [clk_d rst_n_d q_d] to_logic
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+areg [clk_d rst_n_d q_d]
++ [sample_d comp_clk_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++  dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
++  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] register
+.model register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic_cosim.vvp"] delay=400p
+adac [sample_d comp_clk_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++  dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
++  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
++ [sample comp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++  dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=150p t_fall=150p)
+
+* converter
+xcore vinp vinn vref ibias sample comp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 q vdd 0 sar_analog
+
+* The 0.5 ns step limit is the converter bench's. The 2 ns print step only sets the grid
+* that the saved outputs are written on, which keeps a 1024-frame record near 80 MB.
+.tran 2n {frames*1u + 60n} 0 0.5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(sample) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+run
+linearize v(sample) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+wrdata converter_sine.txt v(sample) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+.endc
+.end

@@ -1,0 +1,48 @@
+"""Codes of the converter sine bench and their spectral figures."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from urbolt.codes import codes_at, sample_times  # noqa: E402
+from urbolt.spectrum import print_figures, sine_figures, write_codes  # noqa: E402
+from urbolt.waves import read_wrdata  # noqa: E402
+
+
+def whole(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise ValueError(f"{name} is not set; run the bench through make sine")
+    value = float(text)
+    if value != int(value) or value <= 0:
+        raise ValueError(f"{name} = {text} is not a positive whole number")
+    return int(value)
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    frames = whole("SIGNOFF_FRAMES")
+    cycles = whole("SIGNOFF_CYCLES")
+    bits = [f"v(dout{k})" for k in range(9, -1, -1)]
+    time, columns = read_wrdata(run / "converter_sine.txt", ["v(sample)"] + bits)
+
+    # each frame's code is read where the next frame starts sampling
+    edges = sample_times(time, columns["v(sample)"], vdd)
+    if len(edges) != frames:
+        raise ValueError(f"{len(edges)} frames ended, expected {frames}")
+    codes = codes_at(time, [columns[name] for name in bits], edges, vdd)
+
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    write_codes(run / "codes.txt", codes)
+    write_codes(Path("build/sine") / f"codes_{corner}_{frames}.txt", codes)
+    print_figures(sine_figures(codes, cycles))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"converter_sine: {error}")

@@ -1,0 +1,511 @@
+#!/usr/bin/env python3
+"""Comparator layout (preamp, StrongARM latch and SR latch) drawn with klayout.db."""
+
+# `make layout` writes build/layout/sar_comparator.gds. `make layout-png` draws
+# doc/sar_comparator.png from it, and that picture is committed.
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+PIN, LABEL = 16, 5
+
+# spacing of conductors that carry different nets (um)
+SPACING = {"poly": 0.21, "li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+
+PORTS = ["inp", "inn", "clk", "sample", "tail", "q", "qn", "vdd", "vss"]
+
+# device rules in use (um)
+STRIP = 0.31        # source or drain strip between gates
+ENDCAP = 0.13
+IMPLANT = 0.125
+LVT = 0.18
+WELL = 0.4
+PITCH = 0.5         # routing levels
+TRACK = 0.32        # metal 2 track width
+SPINE = 0.4         # metal 3 spine width
+GAP = 0.8           # diffusion to diffusion
+LVT_GAP = 1.0
+
+
+def nm(value):
+    """Micrometres to database units on the 5 nm grid."""
+    return int(round(value * 200)) * 5
+
+
+class Channel:
+    """Horizontal metal 2 tracks, one net or several nets with disjoint spans a level."""
+
+    def __init__(self, name, y, step, levels):
+        self.name = name
+        self.y = {}
+        for index, nets in enumerate(levels):
+            for net in nets.split():
+                self.y[net] = y + index * step
+        self.xs = defaultdict(list)
+
+
+class Block:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.shapes = defaultdict(db.Region)
+        self.nets = defaultdict(lambda: defaultdict(db.Region))
+        self.channels = {}
+        self.spines = {}
+        self.spine_ends = defaultdict(list)
+        self.labels = []
+        self.well = db.Region()
+
+    # primitives
+
+    def box(self, layer, x0, y0, x1, y1, net=None):
+        shape = db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
+        self.shapes[layer].insert(shape)
+        if net is not None:
+            self.nets[layer][net].insert(shape)
+
+    def square(self, layer, x, y, size, net=None):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+    def channel(self, name, y, step, levels):
+        self.channels[name] = Channel(name, y, step, levels)
+
+    def level(self, channel, net):
+        if net not in self.channels[channel].y:
+            raise ValueError(f"{net} has no level in channel {channel}")
+        return self.channels[channel].y[net]
+
+    # contacts
+
+    def column(self, x, y0, y1, net, margin):
+        """Licon, li, mcon and metal 1 up a strip of diffusion or tap."""
+        count = int((y1 - y0 - 2 * margin - 0.17) / 0.34 + 1e-6) + 1
+        first = (y0 + y1) / 2 - (count - 1) * 0.34 / 2
+        for index in range(count):
+            self.square("licon", x, first + index * 0.34, 0.17)
+        bottom = first - 0.085 - 0.08
+        top = first + (count - 1) * 0.34 + 0.085 + 0.08
+        self.box("li", x - 0.085, bottom, x + 0.085, top, net)
+        count = int((top - bottom - 0.17) / 0.36 + 1e-6) + 1
+        first = (bottom + top) / 2 - (count - 1) * 0.36 / 2
+        for index in range(count):
+            self.square("mcon", x, first + index * 0.36, 0.17)
+        return first - 0.085 - 0.06, first + (count - 1) * 0.36 + 0.085 + 0.06
+
+    def gate_stack(self, x, y, net):
+        """Poly to metal 2 at one routing level."""
+        self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165, net)
+        self.square("licon", x, y, 0.17)
+        self.square("npc", x, y, 0.37)
+        self.box("li", x - 0.095, y - 0.175, x + 0.095, y + 0.175, net)
+        self.square("mcon", x, y, 0.17)
+        self.square("met1", x, y, 0.32, net)
+        self.square("via", x, y, 0.15)
+
+    def drop(self, x, y_from, y_to, net, channel):
+        """Metal 1 from a strip to its track, with the via."""
+        y = self.level(channel, net)
+        self.box("met1", x - 0.13, min(y_from, y - 0.16), x + 0.13, max(y_to, y + 0.16), net)
+        self.square("via", x, y, 0.15)
+        self.channels[channel].xs[net].append(x)
+
+    # devices
+
+    def mos(self, kind, x, y, w, l, strips, gates, gate_to, sd_to, lvt=False):
+        """Fingers side by side on one diffusion, (x, y) its lower left corner.
+
+        strips names the net of every source or drain strip (None leaves it
+        uncontacted), gates the net of every finger. Gates run to the routing
+        channel gate_to and strips to sd_to. Returns the right edge."""
+        assert len(strips) == len(gates) + 1
+        width = len(gates) * l + len(strips) * STRIP
+        self.box("diff", x, y, x + width, y + w)
+        self.box("nsdm" if kind == "n" else "psdm",
+                 x - IMPLANT, y - IMPLANT, x + width + IMPLANT, y + w + IMPLANT)
+        if kind == "p":
+            self.well.insert(db.Box(nm(x), nm(y), nm(x + width), nm(y + w)))
+        if lvt:
+            self.box("lvtn", x - LVT, y - LVT, x + width + LVT, y + w + LVT)
+
+        # source and drain strips
+        for index, net in enumerate(strips):
+            if net is None:
+                continue
+            centre = x + index * (STRIP + l) + STRIP / 2
+            low, high = self.column(centre, y, y + w, net, 0.06)
+            self.drop(centre, low, high, net, sd_to)
+
+        # fingers, joined at their level where neighbours share a net
+        level_y = {net: self.level(gate_to, net) for net in gates}
+        below = min(level_y.values()) < y
+        runs = []
+        for index, net in enumerate(gates):
+            if runs and runs[-1][0] == net and runs[-1][2] == index - 1:
+                runs[-1][2] = index
+            else:
+                runs.append([net, index, index])
+        for net, first, last in runs:
+            left = x + STRIP + first * (STRIP + l)
+            right = x + STRIP + last * (STRIP + l) + l
+            y_level = level_y[net]
+            for index in range(first, last + 1):
+                finger = x + STRIP + index * (STRIP + l)
+                if below:
+                    self.box("poly", finger, y_level, finger + l, y + w + ENDCAP, net)
+                else:
+                    self.box("poly", finger, y - ENDCAP, finger + l, y_level, net)
+            centre = (left + right) / 2
+            pad = max(0.27, right - left) / 2
+            self.box("poly", centre - pad, y_level - 0.165, centre + pad, y_level + 0.165, net)
+            self.gate_stack(centre, y_level, net)
+            self.channels[gate_to].xs[net].append(centre)
+        return x + width
+
+    def tap(self, kind, x, y0, y1, net, channel):
+        """A tap column of width 0.41 at x, kind "p" in the substrate, "n" in the well."""
+        self.box("tap", x, y0, x + 0.41, y1)
+        if kind == "p":
+            self.box("psdm", x - IMPLANT, y0 - IMPLANT, x + 0.41 + IMPLANT, y1 + IMPLANT)
+        else:
+            self.box("nsdm", x - IMPLANT, y0 - IMPLANT, x + 0.41 + IMPLANT, y1 + IMPLANT)
+            self.well.insert(db.Box(nm(x), nm(y0), nm(x + 0.41), nm(y1)))
+        low, high = self.column(x + 0.205, y0, y1, net, 0.12)
+        self.drop(x + 0.205, low, high, net, channel)
+        return x + 0.41
+
+    def mim(self, x, y, size, net):
+        """cap_mim_m3_1 top plate (capm, metal 4); the metal 3 plate is drawn apart."""
+        self.box("capm", x, y, x + size, y + size)
+        self.box("met4", x, y, x + size, y + size, net)
+        count = int((size - 0.28 - 0.2) / 0.4) + 1
+        start = x + size / 2 - (count - 1) * 0.2
+        for column in range(count):
+            for row in range(count):
+                self.square("via3", start + column * 0.4, y + size / 2 - (count - 1) * 0.2 + row * 0.4, 0.2)
+
+    # wiring
+
+    def spine(self, net, x):
+        self.spines[net] = x
+
+    def reach(self, channel, net, x):
+        """Carry a track on to x with no pin there."""
+        self.channels[channel].xs[net].append(x)
+
+    def spine_end(self, net, y):
+        self.spine_ends[net].append(y)
+
+    def label(self, net, layer, x, y):
+        self.labels.append((net, layer, x, y))
+
+    def route(self):
+        """Tracks over the channels' pins and spines, and spines over their tracks."""
+        rows = defaultdict(list)
+        for channel in self.channels.values():
+            for net, xs in channel.xs.items():
+                y = channel.y[net]
+                if net in self.spines:
+                    xs = xs + [self.spines[net]]
+                    rows[net].append(y)
+                self.box("met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2, net)
+        channels_of = defaultdict(set)
+        for channel in self.channels.values():
+            for net in channel.xs:
+                channels_of[net].add(channel.name)
+        for net, names in channels_of.items():
+            if len(names) > 1 and net not in self.spines:
+                raise ValueError(f"{net} is on channels {sorted(names)} without a spine")
+        for net, x in self.spines.items():
+            ys = rows[net] + self.spine_ends[net]
+            self.box("met3", x - SPINE / 2, min(ys) - 0.2, x + SPINE / 2, max(ys) + 0.2, net)
+            for y in set(rows[net]):
+                self.square("via2", x, y, 0.2)
+
+    # output
+
+    def check(self):
+        """Different nets must keep their spacing on every conductor."""
+        for layer, space in SPACING.items():
+            nets = {net: region.merged() for net, region in self.nets[layer].items()}
+            names = sorted(nets)
+            for index, first in enumerate(names):
+                for second in names[index + 1:]:
+                    clash = nets[first] & nets[second]
+                    close = nets[first].separation_check(nets[second], nm(space))
+                    if not clash.is_empty() or not close.is_empty():
+                        where = clash.bbox() if not clash.is_empty() else close.bbox()
+                        raise ValueError(f"{layer}: {first} and {second} meet near "
+                                         f"({where.left / 1000:.2f}, {where.bottom / 1000:.2f})")
+        labelled = sorted(net for net, *_ in self.labels)
+        if labelled != sorted(PORTS):
+            raise ValueError(f"port labels {labelled} differ from the ports")
+
+    def write(self, path):
+        # implant and well spacing below the minimum is merged away
+        close = {"nsdm": 0.19, "psdm": 0.19, "lvtn": 0.19}
+        # npc over neighbouring gate contacts as one rectangle, so no narrow gap is left
+        npc, grow = self.shapes["npc"], nm(0.14)
+        while True:
+            clusters = npc.sized(grow).merged()
+            boxes = db.Region([db.Polygon(polygon.bbox().enlarged(-grow, -grow)) for polygon in clusters.each()])
+            if boxes.count() == npc.merged().count() and (boxes ^ npc).is_empty():
+                break
+            npc = boxes.merged()
+        self.shapes["npc"] = npc
+        # one well over every p-channel device and n-tap
+        self.shapes["nwell"].insert(self.well.bbox().enlarged(nm(WELL), nm(WELL)))
+        for layer, region in self.shapes.items():
+            region = region.merged()
+            if layer in close:
+                grow = nm(close[layer])
+                region = region.sized(grow).sized(-grow)
+            self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
+        for net, layer, x, y in self.labels:
+            number = LAYERS[layer][0]
+            self.top.shapes(self.layout.layer(number, PIN)).insert(
+                db.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
+            self.top.shapes(self.layout.layer(number, LABEL)).insert(
+                db.Text(net, db.Trans(nm(x), nm(y))))
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+def input_pair(block, x):
+    """Preamp pair, ABBA over BAAB, with a dummy and a tap column on either side.
+
+    The lower row's gates rise to the middle channel and its strips drop to the
+    channel below; the upper row is the mirror image. A dummy has its gate and
+    both strips on the row's end net, so LVS drops it as shorted."""
+    upper_y = 14.9
+    block.channel("pair_mid_low", 10.7, PITCH, ["inn", "inp", "outp", "vss"])
+    block.channel("pair_mid_high", upper_y - 0.7, -PITCH, ["inn", "inp", "outn"])
+    block.channel("pair_high", upper_y + 10.7, PITCH, ["outn", "tail", "outp"])
+
+    left_tap = x
+    first = left_tap + 0.41 + 0.69
+    lower = ["outp", "outp", "tail", "outn", "tail", "outp", "outp"]
+    upper = ["outn", "outn", "tail", "outp", "tail", "outn", "outn"]
+    block.mos("n", first, 0, 10, 0.5, lower, ["outp", "inn", "inp", "inp", "inn", "outp"],
+              "pair_mid_low", "pair_low")
+    right = block.mos("n", first, upper_y, 10, 0.5, upper, ["outn", "inp", "inn", "inn", "inp", "outn"],
+                      "pair_mid_high", "pair_high")
+    block.tap("p", left_tap, 0, upper_y + 10, "vss", "pair_mid_low")
+    return block.tap("p", right + 0.69, 0, upper_y + 10, "vss", "pair_mid_low")
+
+
+def draw():
+    block = Block("sar_comparator")
+
+    # vertical plan
+    y_nmos = 1.0            # n-channel row, bottom aligned, gates down
+    y_pmos = 29.2           # p-channel row, top aligned, gates up
+    band_n = y_nmos + 2.6
+    band_p = band_n + 2.5
+
+    # routing channels, levels listed from the devices outward
+    block.channel("pair_low", -0.7, -PITCH, ["outp", "tail", "outn"])
+    # The latch's differential nets sit at mirrored places or on levels whose
+    # neighbours are the same for both sides, and the preamp outputs run with
+    # empty levels beside them, so the wiring adds no offset.
+    block.channel("gates_n", y_nmos - 0.7, -PITCH, [
+        "sample clk outp_sa setn",
+        "sample_b clkb clkd qn",
+        "sample_d outn_sa",
+        "q",
+        "resetn",
+    ])
+    block.channel("drains_n", band_n, PITCH, [
+        "vss",
+        "sample_b clkb resetn setn q",
+        "sample_d clkd dinp dinn qn",
+        "pull outn_sa outp_sa",
+    ])
+    block.channel("drains_p", band_p, PITCH, [
+        "vdd",
+        "tail sa_tail q",
+        "outp clkb qn",
+        "outn clkd",
+        "sample_b",
+        "dinp",
+        "",
+        "dinn",
+        "sample_d",
+        "pull",
+        "",
+        "outn_sa outp_sa",
+        "resetn setn",
+    ])
+    block.channel("gates_p", y_pmos + 0.7, PITCH, [
+        "outn_sa q",
+        "outp qn",
+        "outn",
+        "outp_sa setn",
+        "",
+        "",
+        "pull clk",
+        "sample clkb",
+        "sample_b clkd",
+        "sample_d resetn",
+    ])
+
+    # preamp pair with its input spines on the left
+    block.spine("inp", 0.4)
+    block.spine("inn", 1.2)
+    x = input_pair(block, 2.0)
+    for offset, net in enumerate(["vss", "tail", "outn", "outp"]):
+        block.spine(net, x + 0.83 + offset * 0.8)
+    x += 0.83 + 3 * 0.8 + 0.8
+
+    def row_width(devices):
+        width = 0
+        for index, (w, l, strips, gates, *lvt) in enumerate(devices):
+            if lvt and index:
+                width += LVT_GAP - GAP
+            width += len(gates) * l + len(strips) * STRIP + (LVT_GAP if lvt else GAP)
+        return width
+
+    def row_pair(x, nmos, pmos):
+        """Place the n-channel and p-channel devices of one group on a common centre line."""
+        right = x
+        widest = max(row_width(nmos), row_width(pmos))
+        for devices, kind in ((nmos, "n"), (pmos, "p")):
+            cursor = x + (widest - row_width(devices)) / 2
+            for w, l, strips, gates, *lvt in devices:
+                lvt = bool(lvt)
+                if lvt and cursor > x:
+                    cursor += LVT_GAP - GAP
+                if kind == "n":
+                    cursor = block.mos("n", cursor, y_nmos, w, l, strips, gates, "gates_n", "drains_n")
+                else:
+                    cursor = block.mos("p", cursor, y_pmos - w, w, l, strips, gates, "gates_p", "drains_p", lvt)
+                cursor += LVT_GAP if lvt else GAP
+            right = max(right, cursor)
+        return x + widest
+
+    def taps(x):
+        block.tap("p", x, y_nmos, y_nmos + 2, "vss", "drains_n")
+        block.tap("n", x, y_pmos - 16, y_pmos, "vdd", "drains_p")
+        return x + 0.41 + GAP
+
+    def spines(x, nets):
+        for index, net in enumerate(nets):
+            block.spine(net, x + 0.2 + index * 0.8)
+        return x + len(nets) * 0.8 + 0.4
+
+    # preamp loads, tail pull-up and release delay
+    x = taps(x)
+    x = row_pair(x, [
+        (0.42, 0.15, ["sample_b", "vss"], ["sample"]),
+        (0.42, 4, ["sample_d", "vss"], ["sample_b"]),
+        (1, 1, ["pull", "vss"], ["sample_d"]),
+    ], [
+        (10.5, 1, ["outp", "vdd", "outn"], ["outp", "outn"], "lvt"),
+        (2, 0.15, ["tail", "vdd"], ["pull"]),
+        (0.84, 0.15, ["sample_b", "vdd"], ["sample"]),
+        (0.42, 1, ["sample_d", "vdd"], ["sample_b"]),
+        (2, 1, ["pull", "vdd"], ["sample_d"]),
+    ])
+    x = spines(x, ["sample", "sample_b", "sample_d", "pull"])
+
+    # latch clock buffers and tail
+    x = row_pair(x, [
+        (0.42, 0.15, ["clkb", "vss"], ["clk"]),
+        (2, 0.15, ["clkd", "vss"], ["clkb"]),
+    ], [
+        (1, 0.15, ["clkb", "vdd"], ["clk"]),
+        (4, 0.15, ["clkd", "vdd"], ["clkb"]),
+        (16, 0.35, ["sa_tail", "vdd"], ["clkd"], "lvt"),
+    ])
+    x = spines(x, ["clk", "clkb", "clkd"])
+    x = taps(x)
+
+    # latch core, mirror image about its centre with the two sides exchanged
+    x = spines(x, ["resetn", "outn_sa", "dinp"])
+    x = row_pair(x, [
+        (0.42, 0.15, ["resetn", "vss"], ["outn_sa"]),
+        (0.6, 0.15, ["dinp", "vss", "outn_sa"], ["clkd", "clkd"]),
+        (1, 0.15, ["outn_sa", "vss", "outp_sa"], ["outp_sa", "outn_sa"]),
+        (0.6, 0.15, ["outp_sa", "vss", "dinn"], ["clkd", "clkd"]),
+        (0.42, 0.15, ["vss", "setn"], ["outp_sa"]),
+    ], [
+        (2, 0.15, ["resetn", "vdd"], ["outn_sa"]),
+        (2, 0.15, ["dinp", "outn_sa"], ["outp_sa"]),
+        (12, 0.35, ["dinp", "sa_tail", "dinn"], ["outp", "outn"], "lvt"),
+        (12, 0.35, ["dinp", "sa_tail", "dinn"], ["outp", "outn"], "lvt"),
+        (2, 0.15, ["outp_sa", "dinn"], ["outn_sa"]),
+        (2, 0.15, ["vdd", "setn"], ["outp_sa"]),
+    ])
+    x = spines(x, ["dinn", "outp_sa", "setn"])
+
+    # Tracks that cross the spines on the left cross those on the right as well.
+    for channel, net in (("gates_n", "clkd"), ("drains_p", "sa_tail"), ("gates_p", "outp"), ("gates_p", "outn")):
+        block.reach(channel, net, block.spines["setn"])
+
+    # dinn's strips run on past the empty level, which balances the longer strips of dinp
+    drains_p = block.channels["drains_p"]
+    for x_strip in drains_p.xs["dinn"]:
+        block.box("met1", x_strip - 0.13, (drains_p.y["dinp"] + drains_p.y["dinn"]) / 2 - 0.16, x_strip + 0.13, drains_p.y["dinn"], "dinn")
+
+    # SR latch, each NAND's n-channel pair in series on one diffusion
+    x = row_pair(x, [
+        (1, 0.15, ["q", None, "vss"], ["setn", "qn"]),
+        (1, 0.15, ["qn", None, "vss"], ["resetn", "q"]),
+    ], [
+        (1, 0.15, ["vdd", "q", "vdd"], ["setn", "qn"]),
+        (1, 0.15, ["vdd", "qn", "vdd"], ["resetn", "q"]),
+    ])
+    x = spines(x, ["q", "qn"])
+    x = taps(x)
+
+    # band-limit capacitors over the routing, on a shared vss plate
+    plate = 36.8
+    block.box("met3", 0, plate, 21.6, plate + 10.5, "vss")
+    block.mim(0.3, plate + 0.3, 9.9, "outn")
+    block.mim(11.4, plate + 0.3, 9.9, "outp")
+    for net in ("outn", "outp"):
+        block.spine_end(net, 31.2)
+        block.square("via3", block.spines[net], 31.2, 0.2)
+    x_outn, x_outp = block.spines["outn"], block.spines["outp"]
+    block.box("met4", x_outp - 0.2, 31.0, x_outp + 0.2, plate + 0.6, "outp")
+    block.box("met4", x_outn - 0.2, 31.0, x_outn + 0.2, 33.4, "outn")
+    block.box("met4", 9.8, 33.0, x_outn + 0.2, 33.4, "outn")
+    block.box("met4", 9.8, 33.0, 10.2, plate + 0.6, "outn")
+
+    # plate to the vss spine through metal 2 above the channels
+    x_vss = block.spines["vss"]
+    block.spine_end("vss", 34.4)
+    block.square("via2", x_vss, 34.4, 0.2)
+    block.box("met2", x_vss - 0.16, 34.2, x_vss + 0.76, 34.6, "vss")
+    block.box("met2", x_vss + 0.44, 34.2, x_vss + 0.76, plate + 1.3, "vss")
+    block.square("via2", x_vss + 0.6, plate + 1.1, 0.2)
+
+    # ports
+    for net in ["inp", "inn", "clk", "sample", "tail", "q", "qn"]:
+        ys = [channel.y[net] for channel in block.channels.values() if net in channel.xs]
+        block.label(net, "met3", block.spines[net], min(ys))
+    block.label("vss", "met3", x_vss, 34.4)
+    block.label("vdd", "met2", block.channels["drains_p"].xs["vdd"][0], band_p)
+
+    block.route()
+    block.check()
+    return block
+
+
+def main():
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/sar_comparator.gds"
+    draw().write(target)
+
+
+if __name__ == "__main__":
+    main()

@@ -40,6 +40,17 @@ At the cycle-15 edge of the second frame the transient stopped with "timestep to
 ### Corner parameters in the control block
 `{vdd}` is not expanded inside `.control`, so the power figure came out empty. The power bench multiplies the supply currents by the node voltages instead.
 
+### Codes bent by the preamp's gate charge
+A 128-frame sine through the whole converter read 54.4 dB at tt and 52.5 dB at slow_cold and fast_hot, against 61 to 62 dB for an ideal quantiser, with an S-shaped code error of about +-0.9 LSB. The pair's gate charge is frozen on the plates at the hold, when a full-scale input leaves one device with the whole tail and the other off, and the last decisions see a balanced pair, so the charge that moves between the two is nonlinear in the input (5.3 fC after a line fit at tt on the `gate_charge` bench, 0.66 LSB, and 0.78 LSB at fast_hot). We now pull the tail to VDD with a small pfet while `sample` is high and let it go 2.6 to 3.3 ns after `sample` falls, through a three-inverter delay in the preamp, so the switches are open before the tail current returns. With both pair devices off, the frozen gate charge is linear in the input to 0.05 fC (0.006 to 0.008 LSB on `gate_charge` at the three corners). The tail node needs about 2 ns to come down, which leaves more than 25 ns before the first decision. The pull-up carries the tail current while tracking, so the power does not change.
+
+We kept the pair at 20 um^2 rather than cutting its area, which the sine had shown to help (58.6 dB at tt with one finger a side), because the flicker and offset budgets need the area.
+
+### Front end left with the hold step
+With the preamp off at the hold, the `front_end` bench still reads 0.40 LSB at tt, 0.47 LSB at fast_hot and 0.28 LSB at slow_cold (first sampler), against the 0.25 LSB target. Two probes on copies of the run at tt separate the rest. Without the sampler's dummies it reads 0.32 LSB, and with the junction areas of the switches and dummies set to zero it reads 0.44 LSB, so the main switches' channel charge at the hold is most of what is left, with the dummies adding the remainder. The junctions are not the cause.
+
+### Noise stretch row met by the band limit
+The preamp's thermal noise is integrated up to its output pole, so the 150 MHz pole of the first cut left 204 uV of the 216 uV at fast_hot. Raising the band-limiting MIMs from 7.4 to 9.9 um a side moves the pole to 107 MHz at tt and 98 MHz at fast_hot, and the estimate falls to 188 uV at fast_hot (149 uV at tt, 124 uV at slow_cold), inside the 200 uV stretch row with no added current. The 1 mV decision delay does not move (0.70, 1.16 and 0.54 ns), because the preamp settles within the high half long before the latch fires. The sizing script now aims at 105 MHz, and the tail stays at 60 uA, which the tail-current row holds.
+
 ## Missed limits and recorded attempts
 
 ### Sampler Ron spread and tracking distortion
