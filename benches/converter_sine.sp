@@ -4,10 +4,16 @@
 .include $ROOT/cells/sar_analog.sp
 
 * record length
-* The sine target sets both with --at, and its post script checks them.
+* The sine target sets these with --at, and its post script checks them. A long record
+* is run as segments of span frames, each starting at frame first of the same sine;
+* every frame samples afresh, so the segments join into the record of one run.
 .param frames=128
 .param cycles=63
+.param first=0
+.param span={frames}
 .param fsine={cycles/(frames*1u)}
+.param turns={cycles*first/frames}
+.param phase={360*(turns - floor(turns))}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -16,8 +22,8 @@ rref vref_src vref 10
 iib vdd ibias 20u
 
 * inputs
-vinp inp_src 0 sin(0.9 0.45 {fsine} 0 0 0)
-vinn inn_src 0 sin(0.9 0.45 {fsine} 0 0 180)
+vinp inp_src 0 sin(0.9 0.45 {fsine} 0 0 {phase})
+vinn inn_src 0 sin(0.9 0.45 {fsine} 0 0 {phase + 180})
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
@@ -48,7 +54,7 @@ xcore vinp vinn vref ibias sample comp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 d
 
 * The 0.5 ns step limit is the converter bench's. The 2 ns print step only sets the grid
 * that the saved outputs are written on, which keeps a 1024-frame record near 80 MB.
-.tran 2n {frames*1u + 60n} 0 0.5n
+.tran 2n {span*1u + 60n} 0 0.5n
 
 .control
 set wr_singlescale

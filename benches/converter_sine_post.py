@@ -11,13 +11,13 @@ from urbolt.spectrum import print_figures, sine_figures, write_codes  # noqa: E4
 from urbolt.waves import read_wrdata  # noqa: E402
 
 
-def whole(name):
+def whole(name, least=1):
     text = os.environ.get(name)
     if text is None:
         raise ValueError(f"{name} is not set; run the bench through make sine")
     value = float(text)
-    if value != int(value) or value <= 0:
-        raise ValueError(f"{name} = {text} is not a positive whole number")
+    if value != int(value) or value < least:
+        raise ValueError(f"{name} = {text} is not a whole number of at least {least}")
     return int(value)
 
 
@@ -26,17 +26,26 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     frames = whole("SIGNOFF_FRAMES")
     cycles = whole("SIGNOFF_CYCLES")
+    span = whole("SIGNOFF_SPAN") if "SIGNOFF_SPAN" in os.environ else frames
+    first = whole("SIGNOFF_FIRST", least=0) if "SIGNOFF_FIRST" in os.environ else 0
+    if span > frames or first % span or first + span > frames:
+        raise ValueError(f"segment of {span} frames from frame {first} does not tile {frames}")
     bits = [f"v(dout{k})" for k in range(9, -1, -1)]
     time, columns = read_wrdata(run / "converter_sine.txt", ["v(sample)"] + bits)
 
     # each frame's code is read where the next frame starts sampling
     edges = sample_times(time, columns["v(sample)"], vdd)
-    if len(edges) != frames:
-        raise ValueError(f"{len(edges)} frames ended, expected {frames}")
+    if len(edges) != span:
+        raise ValueError(f"{len(edges)} frames ended, expected {span}")
     codes = codes_at(time, [columns[name] for name in bits], edges, vdd)
 
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     write_codes(run / "codes.txt", codes)
+    if span < frames:
+        write_codes(Path("build/sine") / f"codes_{corner}_{frames}_from{first:05d}.txt", codes)
+        print(f"segment_lowest_code = {int(codes.min())}")
+        print(f"segment_highest_code = {int(codes.max())}")
+        return
     write_codes(Path("build/sine") / f"codes_{corner}_{frames}.txt", codes)
     print_figures(sine_figures(codes, cycles))
 

@@ -145,3 +145,17 @@ def test_cycle_counts_for_record_lengths():
         assert abs(cycles - 0.49 * frames) < 0.05 * frames
     with pytest.raises(ValueError):
         sine_cycles(16)
+
+
+def test_segments_join_into_the_whole_record(tmp_path, capsys):
+    from urbolt.spectrum import main
+
+    codes, _ = quantised_sine(1024, 503, 480, third=2.0)
+    write_codes(tmp_path / "whole.txt", codes)
+    for first in range(0, 1024, 256):
+        write_codes(tmp_path / f"part{first:05d}.txt", codes[first:first + 256])
+    assert main(["figures", "--cycles", "503", str(tmp_path / "whole.txt")]) == 0
+    whole = capsys.readouterr().out
+    parts = [str(tmp_path / f"part{first:05d}.txt") for first in range(0, 1024, 256)]
+    assert main(["figures", "--cycles", "503", *parts]) == 0
+    assert capsys.readouterr().out == whole

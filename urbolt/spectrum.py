@@ -173,7 +173,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="coherent sine records of converter codes")
     commands = parser.add_subparsers(dest="command", required=True)
     figures_command = commands.add_parser("figures", help="spectral figures of a codes file")
-    figures_command.add_argument("codes", help="text file, one code a line")
+    figures_command.add_argument("codes", nargs="+", help="text files, one code a line, joined in the order given")
     figures_command.add_argument("--cycles", type=int, help="input periods in the record (default: largest bin)")
     cycles_command = commands.add_parser("cycles", help="input periods for a record length")
     cycles_command.add_argument("frames", type=int)
@@ -182,7 +182,8 @@ def main(argv=None):
         if args.command == "cycles":
             print(sine_cycles(args.frames))
         else:
-            print_figures(sine_figures(read_codes(args.codes), args.cycles))
+            record = np.concatenate([read_codes(path) for path in args.codes])
+            print_figures(sine_figures(record, args.cycles))
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
