@@ -29,11 +29,12 @@ xcapn outn vss sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xpull tail pull vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * release delay
-* The pull-up lets go 2.6 to 3.3 ns after sample falls, so the sampling switches are open
-* before the tail current returns. The long middle stage sets the delay.
+* The pull-up lets go 5.4 to 6.7 ns after sample falls, so the sampling switches, which open
+* 1.3 to 2.2 ns after it, are off before the tail current returns. The long middle stage
+* sets the delay, and the tail is down by 8 ns, well ahead of the first decision at 31 ns.
 xdly1n sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdly1p sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xdly2n sample_d sample_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdly2n sample_d sample_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdly2p sample_d sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdly3n pull sample_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdly3p pull sample_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -407,7 +407,7 @@ def draw():
     x = taps(x)
     x = row_pair(x, [
         (0.42, 0.15, ["sample_b", "vss"], ["sample"]),
-        (0.42, 4, ["sample_d", "vss"], ["sample_b"]),
+        (0.42, 8, ["sample_d", "vss"], ["sample_b"]),
         (1, 1, ["pull", "vss"], ["sample_d"]),
     ], [
         (10.5, 1, ["outp", "vdd", "outn"], ["outp", "outn"], "lvt"),
