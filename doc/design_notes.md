@@ -41,49 +41,105 @@ At the cycle-15 edge of the second frame the transient stopped with "timestep to
 `{vdd}` is not expanded inside `.control`, so the power figure came out empty. The power bench multiplies the supply currents by the node voltages instead.
 
 ### Codes bent by the preamp's gate charge
-A 128-frame sine through the whole converter read 54.4 dB at tt and 52.5 dB at slow_cold and fast_hot, against 61 to 62 dB for an ideal quantiser, with an S-shaped code error of about +-0.9 LSB. The pair's gate charge is frozen on the plates at the hold, when a full-scale input leaves one device with the whole tail and the other off, and the last decisions see a balanced pair, so the charge that moves between the two is nonlinear in the input (5.3 fC after a line fit at tt on the `gate_charge` bench, 0.66 LSB, and 0.78 LSB at fast_hot). We now pull the tail to VDD with a small pfet while `sample` is high and let it go 2.6 to 3.3 ns after `sample` falls, through a three-inverter delay in the preamp, so the switches are open before the tail current returns. With both pair devices off, the frozen gate charge is linear in the input to 0.05 fC (0.006 to 0.008 LSB on `gate_charge` at the three corners). The tail node needs about 2 ns to come down, which leaves more than 25 ns before the first decision. The pull-up carries the tail current while tracking, so the power does not change.
+A 128-frame sine through the whole converter read 54.4 dB at tt and 52.5 dB at slow_cold and fast_hot, against 61 to 62 dB for an ideal quantiser, with an S-shaped code error of about +-0.9 LSB. The pair's gate charge is frozen on the plates at the hold, when a full-scale input leaves one device with the whole tail and the other off, and the last decisions see a balanced pair, so the charge that moves between the two is nonlinear in the input (5.3 fC after a line fit at tt on the `gate_charge` bench, 0.66 LSB, and 0.78 LSB at fast_hot). We now pull the tail to VDD with a small pfet while `sample` is high and let it go after `sample` falls, through a three-inverter delay in the preamp, so the switches are open before the tail current returns. With both pair devices off, the frozen gate charge is linear in the input to 0.05 fC (0.006 to 0.008 LSB on `gate_charge` at the three corners). The tail node needs about 2 ns to come down after the release. The pull-up carries the tail current while tracking, so the power does not change.
 
 We kept the pair at 20 um^2 rather than cutting its area, which the sine had shown to help (58.6 dB at tt with one finger a side), because the flicker and offset budgets need the area.
 
-### Front end left with the hold step
-With the preamp off at the hold, the `front_end` bench still reads 0.40 LSB at tt, 0.47 LSB at fast_hot and 0.28 LSB at slow_cold (first sampler), against the 0.25 LSB target. Two probes on copies of the run at tt separate the rest. Without the sampler's dummies it reads 0.32 LSB, and with the junction areas of the switches and dummies set to zero it reads 0.44 LSB, so the main switches' channel charge at the hold is most of what is left, with the dummies adding the remainder. The junctions are not the cause.
+### Preamp released before the new sampler opened
+The first release delay let the tail go 2.6 to 3.3 ns after `sample` fell. The sampler with switched wells opens its gates 1.3 to 2.2 ns after `sample`, because its wells go back to their rails first, so at slow_cold only 0.45 ns was left. The middle stage of the delay is now 8 um long instead of 4 um, which moves the release to 5.4 to 6.7 ns (tail down by 8 ns, first decision at 31 ns). A probe at tt with a 12 um stage read the same front-end figure as the 4 um one (0.352 against 0.356 LSB), so the timing was not costing linearity there, but it would have at slow_cold with any more sampler delay.
+
+### Well diodes of the sampler
+With their area term set, ngspice 45 draws a current out of the anode of a kit level-3 diode that never reaches the cathode when the anode is not on ground (6.3 uA for the p-well to deep n-well diode at 112 um^2 and 0.9 V, at any temperature). Even a token area needed gmin stepping at every point, and sampled-sine transients stopped with "timestep too small". With zero area the diode has no capacitance. The p-well to deep n-well junction (about 41 fF, to VDD and not on the top plates) is therefore left out of `sar_sampler` and listed. The deep n-well to substrate and n-well to substrate diodes, whose anodes are on ground, are in the netlist.
+
+### Held figures of the sampler bench
+With the preamp's `sample` pin on the bench's `sample`, the held transfer in the `sampler` bench also carried the pair's gate charge once its tail came back (held HD3 -55 dBc at tt). The sampler bench holds the preamp off with that pin at VDD so that it reads the sampler alone. The pair's share is in `front_end`, which runs the real sequence.
+
+### ngspice substitutes an indexed variable in alter
+In the `front_end` control loop, `alter @vdp$bit[pulse] = [...]` changed nothing, without an error, because ngspice reads `$bit[pulse]` as an element of the variable `bit`. The deck uses the form `alter vdp$bit pulse = [...]`.
+
+### Comparator layout
+The first drawn comparator made the -1 mV decision wrong at tt, a systematic offset of 1 to 3 mV from unequal wiring on the latch's internal nodes. Removing the latch's wiring capacitors from the extracted netlist cleared it, and removing those on the preamp outputs did not. The latch core is now a mirror image about its centre, with the levels of its differential nets shielded and their neighbours the same on both sides, which leaves 0.01 fF between dinp and dinn and 0.11 fF between the latch outputs. About 15 fF of wiring remains on each latch node, so the extracted latch is two to three times slower than its schematic: 1.55 ns at tt, 3.55 ns at slow_cold and 1.18 ns at fast_hot at 1 mV, against 0.70, 1.16 and 0.54 ns. The slow and hot crossing at 1.62 V gives 2.23 ns. The row holds with 0.45 ns to spare at slow_cold, and shorter latch wiring is the next gain there. The latch's real load on the preamp outputs, which the first cut had only estimated against the pole, is now in the extracted netlist that the delay, kickback and converter benches simulate.
 
 ### Noise stretch row met by the band limit
 The preamp's thermal noise is integrated up to its output pole, so the 150 MHz pole of the first cut left 204 uV of the 216 uV at fast_hot. Raising the band-limiting MIMs from 7.4 to 9.9 um a side moves the pole to 107 MHz at tt and 98 MHz at fast_hot, and the estimate falls to 188 uV at fast_hot (149 uV at tt, 124 uV at slow_cold), inside the 200 uV stretch row with no added current. The 1 mV decision delay does not move (0.70, 1.16 and 0.54 ns), because the preamp settles within the high half long before the latch fires. The sizing script now aims at 105 MHz, and the tail stays at 60 uA, which the tail-current row holds.
 
 ## Missed limits and recorded attempts
 
-### Sampler Ron spread and tracking distortion
-The plan asks for a Ron spread of at most 30 ohm over 0.4 to 1.4 V at slow_cold (DR4), which keeps HD3 near -74 dBc. The transmission gate (nfet_01v8_lvt 40 um and pfet_01v8_lvt 80 um at L = 0.35 um) gives 212.5 ohm and -55.0 dBc there, because at 1.62 V and -40 C both devices are weak near mid-range. The `sampler` bench has no row yet, but this figure alone would keep the model's `sndr` below 56 dB.
+### Front-end transfer at balance
+The `front_end` bench holds 37 inputs over +-0.9 V, sets the DAC to the last decision of each input's ideal code and adds the DAC's nominal value back to the plate residual. Its departure from a straight line must stay within 0.25 LSB (DR12). All runs are at tt unless the line says otherwise, on the schematic sampler, with the comparator on its schematic (attempt 1 and the probes) or extracted (attempts 2 and 3).
 
-| attempt | change | slow_cold Ron spread | slow_cold HD3 |
-|---|---|---|---|
-| 1 | switches doubled to 80 and 160 um | 106 ohm | -60 dBc |
-| 2 | other n to p width ratios at the same total width | 175 to 262 ohm | not run |
-| 3 | switch bodies tied to the input | 76 ohm | -64.6 dBc |
+| attempt | change | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| first cut | preamp tail on at the hold (from `gate_charge`) | about 0.7 | | |
+| 1 | preamp tail pulled to VDD while tracking | 0.40 | 0.28 | 0.47 |
+| probe | as 1, without the sampler's dummies | 0.32 | | |
+| probe | as 1, switch and dummy junction areas set to zero | 0.44 | | |
+| probe | as 1, 1 pF MIM on each sampler input | 0.34 | | |
+| probe | as 1, switches and dummies at half width | 0.13 | | |
+| 2 | switched wells, nfet 16 um and pfet 100 um, nfet dummy at 0.75 | 0.36 | | |
+| 3 | as 2, preamp release after the switches at every corner | 0.33 | 0.34 | 0.43 |
 
-Attempt 1 doubles the switch load on the top plates, which are already at about 0.395 pF of the 0.4 pF budget. Attempt 3 was rejected because the held plate then follows 0.6 % of the input through the body while converting, up to about 3 LSB on the sine. A 30 ohm spread needs a different switch, such as a bootstrapped one, which changes the architecture and needs its own review.
+The departure is now largest at the ends of the range and opposite in sign to the middle, the shape of a charge that loses slope where each switch device stops conducting at the hold. Most of it is the main switches' channel charge: the dummies and junctions move it only a little, and half-width switches cut it threefold. Those switches, though, would double Ron and miss the tracking row at slow_cold, where the present widths leave -67.8 dBc against -66 dBc. The row stays open with 0.43 LSB at fast_hot.
 
-### Comparator noise stretch row
-`noise_uv` is 216.0 uV at fast_hot against the 200 uV stretch row (the binding 300 uV row is met). The preamp alone gives 204 uV there because its thermal noise is 13.9 nV/rtHz, not the 9 nV/rtHz of the budget. About 134 uA of tail, with every width scaled, would reach 9 nV/rtHz, but more than doubles the pair's gate load on the top plates. No attempt has been made yet.
+### Sampler tracking and hold
+The revised targets are tracking HD3 at most -66 dBc at every corner, a hold feedthrough of at most 0.05 % and an injection gain of at most 1.5 %, all met with the switched-well sampler (`sampler`, schematic):
+
+| corner | hd3_dbc | feedthrough_pct | injection_gain_pct | cubic_residue_lsb | held_hd3_dbc | ron_spread_ohm |
+|---|---|---|---|---|---|---|
+| tt | -88.8 | 0.00023 | 0.476 | 0.033 | -68.7 | 47.4 |
+| slow_cold | -67.8 | 0.0024 | 0.289 | 0.013 | -69.4 | 88.1 |
+| fast_hot | -93.7 | 0.0025 | 0.495 | 0.043 | -70.2 | 37.9 |
+
+The first cut's plain transmission gate gave -55.4 dBc at slow_cold on the same bench. Each well now follows its input through a 1 um transmission gate while tracking and returns to its rail through a 4 um nfet or 8 um pfet as soon as `sample` falls, 0.8 to 1.3 ns before the gates open, so switch and dummy turn off with the same body (DR13). With the bodies at the input the slow_cold mid-range is short of pfet, so the width moved from the nfet (16 um) to the pfet (100 um). The tries on the way were the first-cut sizes with switched wells (-65.6 dBc), a pfet of 100 and 120 um (-66.2 and -66.9 dBc, about +0.7 % gain error for each 20 um), and n16/p120 (-70.2 dBc, but a held HD3 of -63 dBc at slow_cold). A sampled sine on ideal capacitors (64 holds at 1 MS/s, read 20 ns after each hold, outside the project benches) reads -64.2 dBc at slow_cold, which the continuous tracking figure cannot show. Well advances from 0.56 to 2.8 ns and other dummy sizes did not move it.
+
+The 30 ohm Ron spread of the first plan is no longer a target, because with switched wells 88 ohm at slow_cold already gives -67.8 dBc.
+
+The converter's gain error at fast_hot is 5.62 % with this sampler, so the full scale VREF / (1 + k) is 0.947 V, above the 0.92 V that the sine's peak needs (DR14).
 
 ## Preamp gate charge at the balanced decision
-The `gate_charge` bench ramps the held difference slowly from -0.9 to +0.9 V on the biased preamp (with the latch load) and integrates both gate currents. After a straight-line fit, which only scales the held difference, the differential charge left over peaks at 5.3 fC at tt, 5.2 fC at slow_cold and 5.0 fC at fast_hot (schematic). At fast_hot it is odd in the input, reaches about 4 fC at 0.2 V as one device of the pair cuts off, and turns back to -4.9 fC at full scale. The bench also measures one array on the same ramp (8.19, 10.02 and 6.61 pF), and on the array alone, without the top-plate parasitics so as not to understate it, the charge is a differential error between the hold and a balanced decision of 1.29 mV (0.66 LSB) at tt, 1.05 mV (0.54 LSB) at slow_cold and 1.52 mV (0.78 LSB) at fast_hot. A first version divided by a fixed 8.4 pF at every corner and read 0.61 LSB at fast_hot, so the array is now measured at the corner. The eight DC codes cannot show it, so it is left for the model, whose input transfer must be fitted at balance with the preamp connected.
+The `gate_charge` bench ramps the held difference slowly from -0.9 to +0.9 V on the biased preamp (with the latch load) and integrates both gate currents. After a straight-line fit, which only scales the held difference, the differential charge left over peaks at 5.3 fC at tt, 5.2 fC at slow_cold and 5.0 fC at fast_hot (schematic). At fast_hot it is odd in the input, reaches about 4 fC at 0.2 V as one device of the pair cuts off, and turns back to -4.9 fC at full scale. The bench also measures one array on the same ramp (8.19, 10.02 and 6.61 pF), and on the array alone, without the top-plate parasitics so as not to understate it, the charge is a differential error between the hold and a balanced decision of 1.29 mV (0.66 LSB) at tt, 1.05 mV (0.54 LSB) at slow_cold and 1.52 mV (0.78 LSB) at fast_hot. A first version divided by a fixed 8.4 pF at every corner and read 0.61 LSB at fast_hot, so the array is now measured at the corner. The eight DC codes cannot show it. With the tail held off while tracking, the bench now runs the preamp in its tracking state and reads 0.05 fC (0.006 LSB at tt and slow_cold, 0.008 at fast_hot).
+
+## Crossings
+
+Each block's shortest bench was run once at every crossing corner with `make -j2 crossings BENCH=NAME`, on this tree's cells with the comparator extracted (the `dac_driver` figures are from the same cell one change earlier, as the driver has not changed since). The passive crossings keep the supply and temperature of their transistors' corner.
+
+| figure | slow_hot | fast_hot_low_supply | fast_cold | slow_cold_passives_low | fast_hot_passives_high |
+|---|---|---|---|---|---|
+| process, supply, temperature, R and C | ss, 1.62 V, 125 C, high | ff, 1.62 V, 125 C, low | ff, 1.98 V, -40 C, low | ss, 1.62 V, -40 C, low | ff, 1.98 V, 125 C, high |
+| preamp gain (V/V) | 2.83 | 2.99 | 3.08 | 2.85 | 2.99 |
+| preamp pole (MHz) | 84.8 | 98.9 | 134.5 | 139.8 | 82.1 |
+| preamp output common mode (V) | 0.886 | 1.037 | 1.205 | 0.692 | 1.397 |
+| tail current (uA) | 57.6 | 58.1 | 56.4 | 55.7 | 58.1 |
+| tail Vds against Vdsat (V) | 0.258 / 0.153 | 0.288 / 0.152 | 0.204 / 0.092 | 0.173 / 0.093 | 0.290 / 0.152 |
+| decision delay at 1 mV, extracted (ns) | 2.24 | 1.55 | 1.13 | 3.47 | 1.18 |
+| kickback, extracted (uV) | 41.9 | 53.1 | 56.5 | 36.3 | 49.9 |
+| DAC driver time constant (ns) | 2.81 | 1.18 | 0.99 | 1.63 | 1.64 |
+| sampler tracking HD3 (dBc) | -93.4 | -96.2 | -88.1 | -70.3 | -91.6 |
+| sampler feedthrough (%) | 0.0010 | 0.0036 | 0.0027 | 0.0001 | 0.0014 |
+| sampler injection gain (%) | 0.32 | 0.70 | 0.69 | 0.44 | 0.29 |
+| sampler held HD3 from the cubic fit (dBc) | -80.6 | -70.6 | -60.4 | -68.0 | -74.0 |
+| front-end transfer (LSB) | 0.36 | 0.30 | 0.28 | 0.44 | 0.28 |
+
+Every row that is met at the three sign-off corners is met at every crossing: the tail current stays inside 54 to 66 uA (lowest at -40 C), which the `tail_current` row now checks at -40, 27 and 125 C at every corner. The front-end transfer misses 0.25 LSB at every crossing, as it does at the sign-off corners, and is worst at slow_cold_passives_low (0.44 LSB). The sampler's held HD3 from its cubic fit reads -60.4 dBc at fast_cold with a cubic residue of 0.15 LSB, the only crossing where the hold step stands out; it is not a row, and the front-end transfer there (0.28 LSB) is among the better ones. The sampler's off-leakage at fast and hot with 1.62 V was read once by hand from the first sampler's waveforms: the 1.34 V plate droops 131 uV over a 235 ns hold, about 0.17 LSB over a conversion, twice the figure at 1.98 V.
 
 ## CPU time per bench
 
-User plus system seconds of one `signoff sim` at tt on this machine, with other runs sharing it.
+User plus system seconds of one `signoff sim` at tt on this machine, with other runs sharing it, which can double a figure.
 
 | bench | CPU at tt |
 |---|---|
-| converter | 45 s |
+| converter | 95 to 155 s |
+| converter_mismatch | about 74 s a sample, 5 samples |
 | power | 385 s |
+| front_end | 95 s |
+| sampler | 92 to 115 s |
 | comparator_delay | 6 to 10 s |
 | comparator_offset | about 12 s a sample, 30 samples |
 | comparator_noise | 3 s |
 | kickback | 9 to 12 s |
-| sampler | 24 to 38 s |
 | dac_driver | 14 to 18 s |
-| preamp | 1.4 s |
+| preamp | 1.4 s, three temperatures a corner |
 | gate_charge | 2 s |
+| `signoff run signoff/comparator.toml` | 44 s in all (16 s wall), with DRC, LVS, extraction and the fault |
+| `make sine FRAMES=128` | about 1230 s at one corner |
 | `make gmid` | 42 s |
