@@ -16,10 +16,10 @@ cdac-check gmid-check: python-packages
 test: python-packages rtl cdac-check gmid-check
 	python3 -m pytest -q tests
 
-convert: python-packages rtl
+convert: python-packages rtl layout
 	signoff sim signoff/urbolt.toml converter --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/urbolt.toml
 
 clean:

@@ -20,7 +20,7 @@ crossing-bench:
 	@mkdir -p $(CROSSING_OUT)
 
 # A failed corner is recorded and the others still run, so the table is whole.
-$(addprefix crossing-,$(CROSSINGS)): crossing-%: crossing-bench python-packages rtl
+$(addprefix crossing-,$(CROSSINGS)): crossing-%: crossing-bench python-packages rtl layout
 	@rm -f $(CROSSING_OUT)/$*.failed
 	@signoff sim crossings/urbolt.toml $(BENCH) --corner $* -j 1 --out $(CROSSING_OUT)/$* \
 	    > $(CROSSING_OUT)/$*.log 2>&1 || touch $(CROSSING_OUT)/$*.failed

@@ -9,7 +9,7 @@ SINE_OUT = build/sine/$(CORNER)_$(FRAMES)
 
 # A record longer than SEGMENT frames is run as segments at once, one ngspice each,
 # and their codes are joined in frame order before the spectrum is taken.
-sine: python-packages rtl
+sine: python-packages rtl layout
 	@test $$(( $(FRAMES) % $(SEGMENT) )) -eq 0 || { echo "sine: FRAMES must be a multiple of SEGMENT" >&2; exit 2; }
 	@cycles=$$(python3 -m urbolt.spectrum cycles $(FRAMES)) && \
 	mkdir -p $(SINE_OUT) && \

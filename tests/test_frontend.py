@@ -12,20 +12,12 @@ from urbolt.frontend import (
     read_curve,
     write_curve,
 )
+from urbolt.waves import write_wrdata
 
 VDD = 1.8
 VREF = 1.0
 GAIN = 0.96
 LSB = GAIN * 2 * VREF / 1024
-
-
-def write_wrdata(path, time, columns):
-    names = " ".join(f"{name:>18}" for name in columns)
-    lines = [f"{'time':>18} {names}"]
-    for index, moment in enumerate(time):
-        values = " ".join(f"{columns[name][index]:18.10e}" for name in columns)
-        lines.append(f"{moment:18.10e} {values}")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def controls(code):

@@ -20,19 +20,11 @@ from urbolt.sampler import (
     held_values,
     main,
 )
+from urbolt.waves import write_wrdata
 
 VDD = 1.8
 DECK = Path(__file__).resolve().parent.parent / "benches" / "sampler.sp"
 FRAME = 155e-9
-
-
-def write_wrdata(path, time, columns):
-    names = " ".join(f"{name:>18}" for name in columns)
-    lines = [f"{'time':>18} {names}"]
-    for index, moment in enumerate(time):
-        values = " ".join(f"{columns[name][index]:18.10e}" for name in columns)
-        lines.append(f"{moment:18.10e} {values}")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def hold_run(transfer, step_change=(0.0, 0.0), frames=len(HOLD_GRID)):

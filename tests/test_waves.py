@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from urbolt.waves import crossings, read_wrdata
+from urbolt.waves import crossings, read_wrdata, write_wrdata
 
 
 def write(path, text):
@@ -52,3 +52,13 @@ def test_crossing_times_and_direction():
 def test_bad_edge_name_fails():
     with pytest.raises(ValueError):
         crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_written_wrdata_reads_back(tmp_path):
+    time = np.array([0.0, 1e-9, 2e-9])
+    columns = {"v(a)": np.array([0.1, -0.2, 0.3]), "v(b)": np.array([1.0, 2.0, 3.0])}
+    write_wrdata(tmp_path / "w.txt", time, columns)
+    read_time, read = read_wrdata(tmp_path / "w.txt", ["v(b)", "v(a)"])
+    assert np.allclose(read_time, time)
+    assert np.allclose(read["v(a)"], columns["v(a)"])
+    assert np.allclose(read["v(b)"], columns["v(b)"])

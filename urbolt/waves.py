@@ -65,3 +65,13 @@ def crossings(time, values, level, edge):
     v0, v1 = values[index], values[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def write_wrdata(path, time, columns):
+    """Write `columns` ({name: values}) against `time` in the layout `read_wrdata` takes."""
+    names = " ".join(f"{name:>18}" for name in columns)
+    lines = [f"{'time':>18} {names}"]
+    for index, moment in enumerate(time):
+        values = " ".join(f"{columns[name][index]:18.10e}" for name in columns)
+        lines.append(f"{moment:18.10e} {values}")
+    Path(path).write_text("\n".join(lines) + "\n")

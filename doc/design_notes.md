@@ -99,6 +99,20 @@ The converter's gain error at fast_hot is 5.62 % with this sampler, so the full 
 ## Preamp gate charge at the balanced decision
 The `gate_charge` bench ramps the held difference slowly from -0.9 to +0.9 V on the biased preamp (with the latch load) and integrates both gate currents. After a straight-line fit, which only scales the held difference, the differential charge left over peaks at 5.3 fC at tt, 5.2 fC at slow_cold and 5.0 fC at fast_hot (schematic). At fast_hot it is odd in the input, reaches about 4 fC at 0.2 V as one device of the pair cuts off, and turns back to -4.9 fC at full scale. The bench also measures one array on the same ramp (8.19, 10.02 and 6.61 pF), and on the array alone, without the top-plate parasitics so as not to understate it, the charge is a differential error between the hold and a balanced decision of 1.29 mV (0.66 LSB) at tt, 1.05 mV (0.54 LSB) at slow_cold and 1.52 mV (0.78 LSB) at fast_hot. A first version divided by a fixed 8.4 pF at every corner and read 0.61 LSB at fast_hot, so the array is now measured at the corner. The eight DC codes cannot show it. With the tail held off while tracking, the bench now runs the preamp in its tracking state and reads 0.05 fC (0.006 LSB at tt and slow_cold, 0.008 at fast_hot).
 
+## Transistor sine
+
+`make sine CORNER=... FRAMES=128` runs the whole converter on transistors, with the co-simulated register, the schematic sampler, arrays and drivers, and the extracted comparator, on a coherent 1.8 V pp sine of 63 cycles in 128 frames (492 kHz). Devices are silent in transient, so these figures carry no device noise.
+
+| corner | SNDR (dB) | SFDR (dB) | THD (dB) | HD3 (dBc) | ENOB | lowest / highest code |
+|---|---|---|---|---|---|---|
+| tt | 60.28 | 65.46 | -64.20 | -65.46 | 9.72 | 31 / 992 |
+| slow_cold | 59.27 | 63.27 | -62.42 | -63.27 | 9.55 | 37 / 987 |
+| fast_hot | 59.33 | 63.19 | -62.53 | -63.19 | 9.56 | 25 / 998 |
+
+The first cut read 54.4, 52.5 and 52.5 dB on the same run. The 60 dB target is met at tt and missed by about 0.7 dB at slow_cold and fast_hot, where the odd harmonics of the front end's remaining hold step set the spurs. No code reaches 0 or 1023. A 128-frame record reads SNDR to about 0.5 dB, so the two outer corners are not told apart by it, and the 1024-frame run below was made at slow_cold, the lower of the two.
+
+SLOW_COLD_1024
+
 ## Crossings
 
 Each block's shortest bench was run once at every crossing corner with `make -j2 crossings BENCH=NAME`, on this tree's cells with the comparator extracted (the `dac_driver` figures are from the same cell one change earlier, as the driver has not changed since). The passive crossings keep the supply and temperature of their transistors' corner.
