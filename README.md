@@ -17,24 +17,37 @@ Urbolt is a 10-bit, 1 MS/s differential successive-approximation converter macro
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). All but the last block figure come from one `signoff run signoff/urbolt.toml` on this tree, which also prints the gain error and the sampler's HD3 from the same benches. The gate-charge figure comes from `signoff sim signoff/urbolt.toml gate_charge --corner CORNER`.
+The comparator (preamp, StrongARM and SR latch) is drawn by `layout/sar_comparator.py` and extracted, and every converter bench simulates its extraction. The sampler, arrays, drivers and bias are schematics with estimated wire loads. The figures below come from one `signoff run signoff/urbolt.toml` on this tree, except the schematic columns, which come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER --schematic`, and the sine, which comes from `make sine`.
 
 | figure | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| rising steps of the eight DC codes | at least 7 of 7 | 7 | 7 | 7 | `converter`, schematic |
-| codes from their best-fit line | at most 2 LSB | 0.93 | 0.46 | 1.50 | `converter`, schematic |
-| gain error | reported | 5.38 % | 3.80 % | 7.23 % | `converter`, schematic |
-| comparator noise | at most 300 uV rms | 174 | 145 | 216 | `comparator_noise`, schematic `.noise` estimate |
-| comparator delay at 1 mV | at most 4 ns | 0.70 | 1.17 | 0.55 | `comparator_delay`, schematic |
-| comparator offset sigma | at most 4 mV | 1.62 (30 samples) | | | `comparator_offset`, schematic |
-| kickback at the top plates | at most 500 uV | 59 | 29 | 83 | `kickback`, schematic |
-| power at 1 MS/s | at most 0.55 mW | 0.210 | | | `power`, schematic with the register in the kit's cells |
-| sampler Ron spread, 0.4 to 1.4 V | plan target 30 ohm | 50.6 | 212.5 | 21.5 | `sampler`, schematic |
-| sampler HD3 at 491 kHz | plan target -74 dBc | -69.4 | -55.0 | -79.1 | `sampler`, schematic |
-| preamp nonlinear gate charge at balance | none yet | 0.66 LSB | 0.54 LSB | 0.78 LSB | `gate_charge`, schematic |
+| rising steps of the eight DC codes | at least 7 of 7 | 7 | 7 | 7 | `converter`, extracted comparator |
+| codes from their best-fit line, schematic | | 0.45 | 0.61 | 0.61 | `converter --schematic` |
+| codes from their best-fit line, extracted | at most 2 LSB | 0.43 | 0.61 | 0.41 | `converter`, extracted comparator |
+| codes with mismatch, worst of 5 samples | at most 2 LSB (project) | 0.55 | | | `converter_mismatch`, extracted comparator |
+| gain error | reported | 4.46 % | 3.20 % | 5.62 % | `converter`, extracted comparator |
+| comparator noise (uV rms) | at most 300 uV rms | 150 | 125 | 188 | `comparator_noise`, schematic `.noise` estimate |
+| comparator delay at 1 mV, schematic | | 0.57 | 0.90 | 0.46 | `comparator_delay --schematic` (ns) |
+| comparator delay at 1 mV, extracted (ns) | at most 4 ns | 1.55 | 3.55 | 1.18 | `comparator_delay`, extracted |
+| comparator offset sigma | at most 4 mV | 2.87 | | | `comparator_offset`, 30 samples, extracted comparator with the kit's mismatch |
+| kickback at the top plates, schematic | | 42.6 | 20.8 | 62.9 | `kickback --schematic` (uV) |
+| kickback at the top plates, extracted (uV) | at most 500 uV | 44.9 | 30.2 | 55.2 | `kickback`, extracted |
+| power at 1 MS/s | at most 0.55 mW | 0.218 | | | `power`, register in the kit's cells |
+| front-end transfer at balance | at most 0.25 LSB (project) | 0.33 | 0.34 | 0.43 | `front_end`, extracted comparator |
+| sampler tracking HD3 at 491 kHz | at most -66 dBc (project) | -88.8 | -67.8 | -93.7 | `sampler`, schematic |
+| sampler hold feedthrough | at most 0.05 % (project) | 0.0002 | 0.0021 | 0.0025 | `sampler`, schematic |
+| preamp gain | at least 2.7 V/V (project) | 3.01 | 2.85 | 2.99 | `preamp`, schematic |
+| preamp tail current | 54 to 66 uA (project) | 57.1 | 55.7 | 58.1 | `preamp`, schematic, at each corner's temperature (the row also runs -40, 27 and 125 C at every corner) |
+| sine SNDR, 128 frames, no device noise | target 60 dB | 60.28 | 59.27 | 59.33 | `make sine`, transistors with the extracted comparator |
+| sine HD3, 128 frames | | -65.5 | -63.3 | -63.2 | `make sine` (dBc) |
+| sine SNDR, 1024 frames | target 60 dB | | 59.06 | | `make sine FRAMES=1024 SEGMENT=128` |
 | SNDR | at least 56 dB | | | | model not built |
 
-The comparator delay, the kickback and the codes are bound with the extracted comparator, which is not drawn yet, so these rows stand on the schematic and stay on the open list. The sampler misses its Ron target at slow_cold, which the SNDR row will feel (see the design notes). Open items are listed in `signoff/pending`, and the design failures, attempts and CPU times of each bench in `doc/design_notes.md`. The review findings and the runs that cover them are in `doc/design_review.rst`.
+The front-end transfer misses its 0.25 LSB target at every corner after three recorded attempts, and the transistor sine misses its 60 dB target by about 0.7 dB at slow_cold and fast_hot, both from the sampling switches' charge at the hold. The 1024-frame sine at slow_cold and the crossing table are in the design notes. Open items are listed in `signoff/pending`, and the design failures, attempts and CPU times of each bench in `doc/design_notes.md`. The review findings and the runs that cover them are in `doc/design_review.rst`.
+
+The drawn comparator is 65.4 by 49.2 um. It passes the kit's KLayout and Magic DRC and matches its schematic in LVS (`signoff run signoff/comparator.toml`).
+
+![drawn comparator](doc/sar_comparator.png)
 
 ## Interface
 

@@ -111,7 +111,7 @@ The `gate_charge` bench ramps the held difference slowly from -0.9 to +0.9 V on 
 
 The first cut read 54.4, 52.5 and 52.5 dB on the same run. The 60 dB target is met at tt and missed by about 0.7 dB at slow_cold and fast_hot, where the odd harmonics of the front end's remaining hold step set the spurs. No code reaches 0 or 1023. A 128-frame record reads SNDR to about 0.5 dB, so the two outer corners are not told apart by it, and the 1024-frame run below was made at slow_cold, the lower of the two.
 
-SLOW_COLD_1024
+The 1024-frame record at slow_cold (503 cycles, 491 kHz) was run as eight segments of 128 frames at once, each starting at its own frame of the same sine, and joined in frame order (`make sine CORNER=slow_cold FRAMES=1024 SEGMENT=128`, about 50 CPU minutes a segment). It reads SNDR 59.06 dB, SFDR 62.96 dB, THD -62.83 dB, HD3 -62.96 dBc and ENOB 9.52, with codes from 37 to 987. The longer record confirms the 128-frame figure within 0.2 dB and the miss of the 60 dB target at this corner. A 32-frame record at tt gave the same codes whole and as two segments of 16, which is the check that the segments join into one run.
 
 ## Crossings
 
@@ -144,7 +144,7 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 |---|---|
 | converter | 95 to 155 s |
 | converter_mismatch | about 74 s a sample, 5 samples |
-| power | 385 s |
+| power | 385 s on the first cut, 740 s now |
 | front_end | 95 s |
 | sampler | 92 to 115 s |
 | comparator_delay | 6 to 10 s |
