@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and fix, the attempts recorded against limits that are still missed, and the CPU time of every bench. All figures are from the schematic, run with `signoff sim signoff/urbolt.toml BENCH --corner CORNER` unless a line says otherwise.
+Failures met while building the converter, each with its cause and fix, the attempts recorded against limits that are still missed, the transistor sine, the crossings and the CPU time of every bench. Figures come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER` unless a line says otherwise. Until the comparator was drawn they are all from the schematic. Since then every bench that holds `sar_comparator` simulates its extraction, while the sampler, arrays, drivers and bias stay schematics, and each section says which it used.
 
 ## Failures and fixes
 

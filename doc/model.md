@@ -8,15 +8,15 @@ Every parameter comes from a block run at the same corner as the model run, made
 
 | parameter | source run | note |
 |---|---|---|
-| input transfer (gain, offset, cubic term) | sampler, both arrays and the biased preamp, from input to balanced decision | see below |
-| Ron(V) of each side | `sampler` | first-order lag while tracking |
+| input seen at balance | `front_end` | residual curve, see below |
+| tracking of each side | `sampler` | Ron(V) for a first-order lag, or its measured harmonics |
 | DAC weights with top-plate attenuation | `sar_cdac` with the full top-plate load | |
 | comparator offset | `comparator_offset` search | |
 | comparator noise | `comparator_noise` | an estimate from `.noise`, and reported as one |
 | comparator delay against overdrive | `comparator_delay` at several overdrives | |
 
-## Input transfer at balance
+## Input seen at balance
 
-The preamp pair loads the top plates with about 140 fF of gate a side. At a held full-scale input one device carries the whole tail and the other is off, while at the last decisions the pair is balanced, so the gate charge on the top plates changes nonlinearly between the hold and the decision. A held-voltage transfer, Ron(V) and constant DAC weights cannot show this.
+The charge frozen on the top plates at the hold is returned to them in a way that depends on the input, so the input that the comparator sees at its last decision is not a straight copy of the held one. The preamp now holds its tail off while tracking, which leaves its own share at 0.006 to 0.008 LSB (`gate_charge`), and the rest is the sampling switches' channel charge at the hold, 0.33 to 0.43 LSB from a straight line over the three corners.
 
-The `gate_charge` bench measures the charge alone, on the biased preamp with a slow ramp of the held difference: 5.3 fC at tt after a straight-line fit, or 1.29 mV (0.66 LSB) differential on the 8.19 pF array of that corner, and 0.78 LSB at fast_hot where the array is smallest (schematic). The model's input transfer must therefore be fitted from the input to the balanced decision with the biased preamp connected: sample, switch the DAC back near balance, and record the residual on a fine input grid. The term is added to the noise and linearity budget next to the sampler's tracking distortion.
+The `front_end` bench holds 37 inputs over +-0.9 V, sets the DAC to the state of each input's last decision and writes `front_end_residual.txt` in its run folder, with the input, the input seen at balance and its departure from the fitted line in LSB. The model applies that departure, interpolated in the input, as an input-dependent offset ahead of its DAC, and the gain and offset of the fitted line as the held transfer.
