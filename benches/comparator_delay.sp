@@ -3,6 +3,8 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
+* The drawn comparator's own configuration has no bias cell, so the deck brings the mirror.
+.include $ROOT/cells/sar_bias.sp
 xbias ibias tail vdd 0 sar_bias
 
 * inputs

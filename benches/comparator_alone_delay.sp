@@ -1,43 +1,0 @@
-* drawn comparator alone: decision delay at 1 mV overdrive after an opposite decision
-
-* supplies and the tail mirror
-vdd vdd 0 {vdd}
-ibias vdd ibias 20u
-.include $ROOT/cells/sar_bias.sp
-xbias ibias tail vdd 0 sar_bias
-
-* inputs
-* Each 1 mV decision follows a 50 mV decision of the other sign. The input moves 1.7 ns after
-* the clock edge, once the first decision has resolved, and settles over 7.5 time constants.
-vinp srcp 0 pwl(0 0.875 33n 0.875 33.1n 0.9005 95.5n 0.9005 95.6n 0.925 158n 0.925 158.1n 0.8995)
-vinn srcn 0 pwl(0 0.925 33n 0.925 33.1n 0.8995 95.5n 0.8995 95.6n 0.875 158n 0.875 158.1n 0.9005)
-rsrcp srcp topp 1k
-rsrcn srcn topn 1k
-
-* top plates, 8 pF of MIM a side
-xtopp topp 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-xtopn topn 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-
-* latch clock, high to reset, 16 MHz, through a kit inverter
-vclk clkin 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
-xclkn comp_clk clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xclkp comp_clk clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* device under test, tracking released
-xcomp topp topn comp_clk 0 tail q qn vdd 0 sar_comparator
-
-* register input load, two sky130 flip-flop D pins
-xloadn vdd q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xloadp 0 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
-
-* A millivolt decision is lost in the default integration error, so the tolerance is tightened.
-.option reltol=1e-4
-
-.control
-save comp_clk q
-tran 10p 250n
-set wr_singlescale
-set wr_vecnames
-wrdata comparator_delay.txt comp_clk q
-.endc
-.end
