@@ -78,11 +78,9 @@ if before < 0 or after < 0 or reference < 0
   echo "front_end: the bit 9 step was not measured"
   quit 1
 end
+* The post judges whether the attenuation is plausible. The deck goes on with any value, so
+* a model run on a broken array still gets its holds, and the codes are clamped below.
 let attenuation = 2 * (before - after) / reference
-if attenuation < 0.8 or attenuation > 1.0
-  echo "front_end: attenuation $&attenuation from the bit 9 step is not plausible"
-  quit 1
-end
 set attenuation = "$&attenuation"
 set reference = "$&reference"
 

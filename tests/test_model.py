@@ -1,0 +1,360 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from urbolt import model
+from urbolt.codes import eight_inputs
+from urbolt.model import RunError
+from urbolt.waves import write_wrdata
+
+IDEAL = Path(__file__).parent / "cases" / "model_ideal.params"
+EIGHT_IDEAL_CODES = [64, 192, 320, 448, 576, 704, 832, 960]
+
+
+# deck preparation
+
+DECK = """* a bench
+.include $ROOT/cells/sar_comparator.sp
+.include $ROOT/cells/sar_analog.sp
+.param overdrive=1m
+vin in 0 {overdrive}
+.end
+"""
+
+
+def test_deck_drops_netlist_cells_and_keeps_parents():
+    text = model.prepare_deck(DECK, "h.spice", "c.spice", {"sar_comparator"}, "/project")
+    lines = text.splitlines()
+    assert lines[:3] == ["* a bench", ".include h.spice", ".include c.spice"]
+    assert ".include /project/cells/sar_analog.sp" in lines
+    assert not any("sar_comparator" in line for line in lines)
+    assert ".param overdrive=1m" in lines
+
+
+def test_deck_replaces_a_parameter():
+    text = model.prepare_deck(DECK, "h", "c", set(), "/p", {"overdrive": "0.1m"})
+    assert ".param overdrive=0.1m" in text.splitlines()
+    assert "overdrive=1m" not in text
+
+
+def test_deck_without_the_parameter_fails():
+    with pytest.raises(RunError, match="no .param line"):
+        model.prepare_deck(DECK, "h", "c", set(), "/p", {"gain": "2"})
+
+
+def test_deck_without_a_title_fails():
+    with pytest.raises(RunError, match="title"):
+        model.prepare_deck(".param a=1\n", "h", "c", set(), "/p")
+
+
+# printed figures
+
+def test_printed_figure_is_read():
+    assert model.printed_figure("noise\noffset_mv = -0.25\nother = 3\n", "offset_mv") == -0.25
+
+
+@pytest.mark.parametrize("text", ["", "offset_mv = 1\noffset_mv = 2\n", "offset_mv = fast\n", "offset_mv = nan\n"])
+def test_missing_repeated_or_garbled_figure_fails(text):
+    with pytest.raises(RunError):
+        model.printed_figure(text, "offset_mv")
+
+
+# tracking time constant
+
+def lagged(tau_of_v, frequency=491e3, amplitude=0.45, step=0.05e-9, length=3e-6):
+    """A plate lagging a sine through tau(v), integrated finely."""
+    time = np.arange(0, length, step)
+    source = 0.9 + amplitude * np.sin(2 * np.pi * frequency * time)
+    plate = np.empty_like(time)
+    plate[0] = 0.9
+    for k in range(1, time.size):
+        plate[k] = plate[k - 1] + step * (source[k - 1] - plate[k - 1]) / tau_of_v(plate[k - 1])
+    return time, source, plate
+
+
+def test_tracking_tau_recovers_a_voltage_dependent_lag():
+    def tau(v):
+        return 12e-9 + 8e-9 * (v - 0.9) ** 2
+
+    time, source, plate = lagged(tau)
+    coefficients = model.tracking_tau(time, source, plate, 0.5e-6, 3e-6)
+    for voltage in (0.5, 0.9, 1.3):
+        fitted = np.polyval(coefficients, voltage - 0.9)
+        assert fitted == pytest.approx(tau(voltage), rel=0.03)
+
+
+def test_tau_table_refuses_a_negative_time_constant():
+    with pytest.raises(RunError, match="not plausible"):
+        model.tau_table(np.array([-1e-9]))
+
+
+# DAC weights
+
+def carry_wave(path, side, carry, stray=0.0, vref=1.0):
+    """Plates around one swap: the side's plate moves by the carry, the other by `stray`."""
+    time = np.arange(0, 70e-9, 0.5e-9)
+    moved = np.where(time > model.DAC_SWAP, carry * vref, 0.0)
+    own = 0.9 + moved
+    other = 0.9 + stray * moved
+    plates = {"v(xcore.topp)": own, "v(xcore.topn)": other} if side == "p" else {"v(xcore.topp)": other, "v(xcore.topn)": own}
+    write_wrdata(path, time, {**plates, "v(vref)": np.full_like(time, vref)})
+
+
+def carries_of(weights):
+    return [sum(weights[:bit]) - weights[bit] for bit in range(10)]
+
+
+def test_weights_follow_from_the_carries():
+    weights = [0.95 * 2**bit / 1024 for bit in range(10)]
+    weights[9] *= 1.002
+    weights[3] *= 0.99
+    assert model.weights_from_carries(carries_of(weights)) == pytest.approx(weights, abs=1e-12)
+
+
+def test_dac_weights_per_side_with_the_other_plate_counted(tmp_path):
+    weights_p = [0.95 * 2**bit / 1024 for bit in range(10)]
+    weights_n = list(weights_p)
+    weights_n[9] *= 1.004
+    for side, weights in (("p", weights_p), ("n", weights_n)):
+        for bit, carry in enumerate(carries_of(weights)):
+            # the other plate follows by 1 %, so the difference moves by 0.99 of the carry
+            carry_wave(tmp_path / f"dac_weights_{side}{bit}", side, carry / 0.99, stray=0.01)
+    read = model.dac_weights(tmp_path)
+    assert read["p"] == pytest.approx(weights_p, rel=1e-6)
+    assert read["n"] == pytest.approx(weights_n, rel=1e-6)
+
+
+def test_carry_on_the_wrong_plate_fails(tmp_path):
+    carry_wave(tmp_path / "w", "n", 1e-3)
+    with pytest.raises(RunError, match="did not carry"):
+        model.dac_carry(tmp_path / "w", "p")
+
+
+def test_weights_of_a_dead_array_fail(tmp_path):
+    for side in "pn":
+        for bit in range(10):
+            carry_wave(tmp_path / f"dac_weights_{side}{bit}", side, 0.0 if side == "n" else carries_of([2**b / 1100 for b in range(10)])[bit])
+    with pytest.raises(RunError):
+        model.dac_weights(tmp_path)
+
+
+def test_missing_carry_run_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model.dac_weights(tmp_path)
+
+
+# front end
+
+def test_residual_table_leaves_the_line_to_the_held_transfer():
+    vid = np.linspace(-0.9, 0.9, 37)
+    bow = 0.2e-3 * (vid / 0.9) ** 3
+    seen = 1.007 * vid - 0.05e-3 + bow
+    slope, intercept, residual = model.residual_table(np.column_stack([vid, seen, np.zeros_like(vid)]))
+    assert slope == pytest.approx(1.007 + np.polyfit(vid, bow, 1)[0], rel=1e-9)
+    assert intercept == pytest.approx(-0.05e-3, abs=1e-9)
+    assert residual[:, 1] == pytest.approx(bow - np.polyval(np.polyfit(vid, bow, 1), vid), abs=1e-12)
+
+
+def hold_files(folder, seen_of_vid, weights, vref=1.0, vdd=1.8, holds=5):
+    """front_end holds at balance: plates carry the held difference less the DAC."""
+    time = np.array([0.0, 60e-9, 128e-9, 130e-9])
+    flat = np.ones_like(time)
+    for index in range(holds):
+        vid = -0.8 + 0.4 * index + 0.0005
+        code = int(np.floor(512 + vid * 512 / 0.95))
+        waves = {"v(inp_src)": (0.9 + vid / 2) * flat, "v(inn_src)": (0.9 - vid / 2) * flat, "v(vref)": vref * flat}
+        placed = 0.0
+        for bit in range(10):
+            decision = (code >> bit) & 1
+            dn = 1 if bit == 0 else decision
+            dp = 1 if bit == 0 else 1 - decision
+            start = 1 if bit == 9 else 0
+            waves[f"v(dp{bit})"] = vdd * dp * flat
+            waves[f"v(dn{bit})"] = vdd * dn * flat
+            placed += vref * (weights["p"][bit] * (dp - start) - weights["n"][bit] * (dn - start))
+        residual = seen_of_vid(vid) + placed
+        waves["v(xcore.topp)"] = (0.9 + residual / 2) * flat
+        waves["v(xcore.topn)"] = (0.9 - residual / 2) * flat
+        write_wrdata(folder / f"front_end_hold_{index}", time, waves)
+
+
+def test_held_curve_takes_the_dac_out_with_the_measured_weights(tmp_path):
+    weights = {"p": [0.95 * 2**bit / 1024 for bit in range(10)], "n": [0.96 * 2**bit / 1024 for bit in range(10)]}
+    hold_files(tmp_path, lambda vid: 1.01 * vid + 1e-4, weights)
+    curve = model.held_curve(tmp_path, weights, 1.0, 1.8, holds=5)
+    assert curve[:, 1] == pytest.approx(1.01 * curve[:, 0] + 1e-4, abs=1e-9)
+
+
+def test_held_curve_with_sides_swapped_is_off(tmp_path):
+    # a heavier N bit 8 read as P shifts every held difference down by the excess
+    weights = {"p": [0.95 * 2**bit / 1024 for bit in range(10)], "n": [0.95 * 2**bit / 1024 for bit in range(10)]}
+    weights["n"][8] *= 1.01
+    hold_files(tmp_path, lambda vid: 1.01 * vid, weights)
+    swapped = {"p": weights["n"], "n": weights["p"]}
+    curve = model.held_curve(tmp_path, swapped, 1.0, 1.8, holds=5)
+    assert curve[:, 1] - 1.01 * curve[:, 0] == pytest.approx(-0.01 * weights["p"][8], rel=1e-6)
+
+
+def test_held_curve_without_its_holds_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model.held_curve(tmp_path, {"p": [0.001] * 10, "n": [0.001] * 10}, 1.0, 1.8, holds=2)
+
+
+def test_residual_table_with_inputs_out_of_order_fails():
+    curve = np.array([[0.1, 0.1, 0], [-0.1, -0.1, 0], [0.2, 0.2, 0]])
+    with pytest.raises(RunError, match="do not rise"):
+        model.residual_table(curve)
+
+
+# codes and gain
+
+def test_code_difference_is_the_largest_either_way():
+    assert model.code_differences([10, 20, 30], [10, 22, 29]) == 2
+    assert model.code_differences([10, 22, 29], [10, 20, 30]) == 2
+
+
+def test_code_difference_of_unequal_lists_fails():
+    with pytest.raises(RunError):
+        model.code_differences([1, 2, 3], [1, 2])
+
+
+def test_gain_error_from_the_fundamental():
+    frames, cycles = 1024, 503
+    phase = 2 * np.pi * cycles * np.arange(frames) / frames
+    codes = np.round(512 + 1.05 * 460.8 * np.sin(phase))
+    assert model.fundamental_gain_error_pct(codes, cycles, 0.9, 1.0) == pytest.approx(5.0, abs=0.05)
+
+
+# the model in Icarus
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    return model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def dc_codes(image, folder, params, noise=False, seed=1):
+    inputs = folder / "inputs.txt"
+    inputs.write_text("".join(f"{value}\n" for value in eight_inputs()))
+    return model.run_model(image, params, folder / "codes.txt", 8, noise=noise, seed=seed,
+                           stimulus=[f"+inputs={inputs}"]).tolist()
+
+
+def edited(source, folder, changes):
+    """A copy of a parameter file with some lines replaced, keyed by their first words."""
+    lines = []
+    for line in source.read_text().splitlines():
+        key = " ".join(line.split()[:2]) if line.startswith("weight") else line.split()[0]
+        lines.append(changes.get(key, line))
+    path = folder / "edited.params"
+    path.write_text("\n".join(line for line in lines if line is not None) + "\n")
+    return path
+
+
+def test_ideal_model_gives_the_ideal_codes(image, tmp_path):
+    assert dc_codes(image, tmp_path, IDEAL) == EIGHT_IDEAL_CODES
+
+
+def test_offset_moves_every_code_down(image, tmp_path):
+    params = edited(IDEAL, tmp_path, {"offset": "offset 0.0039"})
+    assert dc_codes(image, tmp_path, params) == [code - 2 for code in EIGHT_IDEAL_CODES]
+
+
+def test_attenuated_weights_raise_the_gain(image, tmp_path):
+    changes = {f"weight_{side} {bit}": f"weight_{side} {bit} {0.9 * 2**bit / 1024}" for side in "pn" for bit in range(10)}
+    codes = dc_codes(image, tmp_path, edited(IDEAL, tmp_path, changes))
+    expected = [math.floor(512 + vid * 512 / 0.9) for vid in eight_inputs()]
+    assert codes == expected
+
+
+def test_one_sided_weight_shows_only_where_that_bit_is_used(image, tmp_path):
+    # a heavier P bit 8 moves the codes whose bit 8 was decided 0, which leaves P at VREF
+    changes = {"weight_p 8": f"weight_p 8 {0.26}"}
+    codes = dc_codes(image, tmp_path, edited(IDEAL, tmp_path, changes))
+    assert codes != EIGHT_IDEAL_CODES
+    assert codes[7] == EIGHT_IDEAL_CODES[7]
+
+
+def test_unresolved_decisions_keep_the_latch(image, tmp_path):
+    params = edited(IDEAL, tmp_path, {"delay": None})
+    text = params.read_text() + "delay 1e-6 40e-9\ndelay 1.0 40e-9\n"
+    params.write_text(text)
+    assert dc_codes(image, tmp_path, params) == [0] * 8
+
+
+def test_noise_is_seeded(image, tmp_path):
+    params = edited(IDEAL, tmp_path, {"noise": "noise 0.01"})
+    first = dc_codes(image, tmp_path, params, noise=True, seed=3)
+    again = dc_codes(image, tmp_path, params, noise=True, seed=3)
+    quiet = dc_codes(image, tmp_path, params, noise=False, seed=3)
+    assert first == again
+    assert first != quiet
+    assert quiet == EIGHT_IDEAL_CODES
+
+
+@pytest.mark.parametrize("line", ["vref one", "vref 1.0 2.0", "vref 1.0", "gain 3", "weight_p 10 0.5", "weight_n 3 0.1",
+                                  "tau_p 0.9", "delay 0.5 1x"])
+def test_garbled_parameter_file_fails(image, tmp_path, line):
+    params = tmp_path / "garbled.params"
+    params.write_text(IDEAL.read_text() + line + "\n")
+    with pytest.raises(RunError, match="vvp"):
+        dc_codes(image, tmp_path, params)
+
+
+def test_missing_parameter_fails(image, tmp_path):
+    with pytest.raises(RunError, match="vvp"):
+        dc_codes(image, tmp_path, edited(IDEAL, tmp_path, {"noise": None}))
+
+
+def test_missing_parameter_file_fails(image, tmp_path):
+    with pytest.raises(RunError, match="vvp"):
+        dc_codes(image, tmp_path, tmp_path / "none.params")
+
+
+# summaries
+
+def sample_folder(folder, params_text):
+    folder.mkdir(parents=True)
+    phase = 2 * np.pi * 503 * np.arange(1024) / 1024
+    codes = np.round(512 + 460 * np.sin(phase)).astype(int)
+    (folder / "model_codes.txt").write_text("".join(f"{code}\n" for code in codes))
+    (folder / "model.params").write_text(params_text)
+
+
+def test_samples_with_their_own_weights_pass(tmp_path, capsys):
+    sample_folder(tmp_path / "s1", IDEAL.read_text())
+    sample_folder(tmp_path / "s2", IDEAL.read_text().replace("weight_n 9 0.5", "weight_n 9 0.501"))
+    model.samples_command(type("Args", (), {"folder": tmp_path, "cycles": 503}))
+    assert "largest weight difference from s1 1.024 LSB" in capsys.readouterr().out
+
+
+def test_samples_with_the_same_weights_fail(tmp_path):
+    sample_folder(tmp_path / "s1", IDEAL.read_text())
+    sample_folder(tmp_path / "s2", IDEAL.read_text())
+    with pytest.raises(RunError, match="not drawn"):
+        model.samples_command(type("Args", (), {"folder": tmp_path, "cycles": 503}))
+
+
+def test_parameter_file_without_weights_fails(tmp_path):
+    (tmp_path / "p").write_text("vref 1.0\n")
+    with pytest.raises(RunError, match="weights missing"):
+        model.read_weights(tmp_path / "p")
+
+
+def test_noise_deck_gets_a_header_without_mismatch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 2\n.param MC_MM_SWITCH=1\n.option seed=2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sar_bias a b\n.ends\n")
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+               "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "1.0", "SIGNOFF_SEED": "2"}
+    corner = model.Corner(environ, root=tmp_path)
+    assert corner.seed == 2
+    assert ".param MC_MM_SWITCH=0" in corner.nominal_header.read_text()
+    assert ".param MC_MM_SWITCH=1" in corner.header.read_text()
+
+
+def test_corner_without_its_header_fails(tmp_path):
+    with pytest.raises(RunError, match="SIGNOFF_HEADER"):
+        model.Corner({"SIGNOFF_DIR": str(tmp_path)})

@@ -1,0 +1,687 @@
+"""Block runs for the real-number model, its parameter file, and the model's runs in Icarus."""
+
+import argparse
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from urbolt import codes as codes_module
+from urbolt import delay as delay_module
+from urbolt import frontend, sampler, spectrum
+from urbolt.waves import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = 10
+PARALLEL_RUNS = 3
+
+SINE_FRAMES = 1024
+SINE_CYCLES = 503
+SINE_AMPLITUDE = 0.9
+DEFAULT_SEED = 1
+
+OVERDRIVES_MV = [0.1, 1.0, 10.0, 100.0]
+
+# dac_weights: one run a side and bit, the carry read across the swap at 40 ns
+DAC_SWAP = 40e-9
+DAC_READ_BEFORE = 1e-9
+DAC_READ_AFTER = 28e-9
+
+# tau(v) of each side, fitted as a polynomial in the plate voltage about mid-rail
+TAU_ORDER = 4
+TAU_CENTRE = 0.9
+TAU_GRID = np.round(np.arange(0.40, 1.4001, 0.05), 3)
+
+ICARUS_SOURCES = ["rtl/sar_logic.sv", "model/sar_adc_model.sv", "model/sar_adc_model_top.sv"]
+
+INCLUDE = re.compile(r"^\s*\.include\s+\"?\$ROOT/cells/(\w+)\.sp\"?\s*$", re.IGNORECASE)
+FAILURE = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+MISMATCH_ON = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+# the settings that sign-off gives its own runs
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+class RunError(Exception):
+    """A block run or the model run that gave no usable result."""
+
+
+# decks
+
+def netlist_cells(path):
+    """Names of the subcircuits that a netlist defines."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no netlist")
+    names = re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.IGNORECASE | re.MULTILINE)
+    if not names:
+        raise RunError(f"{path}: the netlist defines no subcircuit")
+    return set(names)
+
+
+def prepare_deck(text, header, netlist, cells, root, params=None):
+    """A block deck made ready to run on the sign-off header and netlist.
+
+    The deck's own includes of cells that the netlist holds are dropped, so that
+    the extracted comparator is the one simulated, and $ROOT becomes the project's
+    folder. `params` replaces the values of existing `.param` lines.
+    """
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise RunError("the deck has no title line")
+    params = dict(params or {})
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match and match.group(1) in cells:
+            continue
+        for name in list(params):
+            if re.match(rf"^\s*\.param\s+{name}\s*=", line, re.IGNORECASE):
+                line = f".param {name}={params.pop(name)}"
+        out.append(line.replace("$ROOT", str(root)))
+    if params:
+        raise RunError(f"the deck has no .param line for {', '.join(sorted(params))}")
+    return "\n".join(out) + "\n"
+
+
+def run_ngspice(folder, deck):
+    """Run one deck in its own folder on one thread, and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    text = (folder / "run.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise RunError(f"{folder}: ngspice exited with {process.returncode}")
+    failures = [line for line in text.splitlines() if FAILURE.search(line)]
+    if failures:
+        raise RunError(f"{folder}: {failures[0].strip()}")
+    return text
+
+
+def printed_figure(text, name):
+    """The one value printed as `name = number`, which must be finite."""
+    values = [match.group(2) for match in map(FIGURE.match, text.splitlines())
+              if match and match.group(1) == name]
+    if len(values) != 1:
+        raise RunError(f"{name} printed {len(values)} times, expected once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise RunError(f"{name} = {values[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise RunError(f"{name} = {values[0]} is not finite")
+    return value
+
+
+# block figures
+
+def tracking_tau(time, source, plate, start, stop, order=TAU_ORDER, centre=TAU_CENTRE):
+    """Polynomial tau(v) of a first-order lag, source - plate = tau(plate) dplate/dt.
+
+    tau is (source resistance + Ron(v)) times the plate capacitance, fitted by least
+    squares over [start, stop]. Returns the coefficients, highest power first, in
+    the plate voltage less `centre`.
+    """
+    time = np.asarray(time, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10 * (order + 1):
+        raise RunError(f"only {np.count_nonzero(window)} points in the tracking window")
+    slope = np.gradient(np.asarray(plate, dtype=float), time)[window]
+    level = np.asarray(plate, dtype=float)[window]
+    lag = np.asarray(source, dtype=float)[window] - level
+    powers = np.vander(level - centre, order + 1)
+    coefficients, *_ = np.linalg.lstsq(powers * slope[:, None], lag, rcond=None)
+    return coefficients
+
+
+def tau_table(coefficients, grid=TAU_GRID, centre=TAU_CENTRE):
+    values = np.polyval(coefficients, np.asarray(grid) - centre)
+    if not np.all(np.isfinite(values)) or np.any(values < 1e-9) or np.any(values > 100e-9):
+        raise RunError(f"tracking time constants {values.min():.3g} to {values.max():.3g} s are not plausible")
+    return np.column_stack([grid, values])
+
+
+def sampler_tau(path):
+    """tau(v) tables of the P and N sides from the sampler bench's sine."""
+    time, waves = read_wrdata(path, ["v(topp)", "v(topn)"])
+    start = sampler.SINE_START + sampler.SINE_SETTLE
+    stop = time[-1]
+    if stop - start < 0.5 / sampler.SINE_FREQUENCY:
+        raise RunError(f"{path}: the sine lasts under half a period")
+    wave = sampler.SINE_AMPLITUDE / 2 * np.sin(2 * np.pi * sampler.SINE_FREQUENCY * (time - sampler.SINE_START))
+    tables = {}
+    for side, sign in (("p", 1), ("n", -1)):
+        coefficients = tracking_tau(time, TAU_CENTRE + sign * wave, waves[f"v(top{side})"], start, stop)
+        tables[side] = tau_table(coefficients)
+    return tables
+
+
+def dac_carry(path, side):
+    """Differential plate step per volt of VREF as one side's bit k swaps with the bits below it."""
+    time, waves = read_wrdata(path, ["v(xcore.topp)", "v(xcore.topn)", "v(vref)"])
+    before, after = DAC_SWAP - DAC_READ_BEFORE, DAC_SWAP + DAC_READ_AFTER
+    if after > time[-1] or before < time[0]:
+        raise RunError(f"{path}: the waveform does not cover the swap")
+    difference = waves["v(xcore.topp)"] - waves["v(xcore.topn)"]
+    step = np.interp(after, time, difference) - np.interp(before, time, difference)
+    moved = np.interp(after, time, waves[f"v(xcore.top{side})"]) - np.interp(before, time, waves[f"v(xcore.top{side})"])
+    if abs(moved) < 0.5 * abs(step):
+        raise RunError(f"{path}: the {side} plate did not carry the step")
+    reference = np.interp(after, time, waves["v(vref)"])
+    if not 0.5 < reference < 1.5:
+        raise RunError(f"{path}: VREF at {reference:.3f} V")
+    return (step if side == "p" else -step) / reference
+
+
+def weights_from_carries(carries):
+    """Bit weights from the carries, lowest bit first.
+
+    The carry of bit k is the lower bits' weight less its own, with bit 0's carry
+    its own weight negated, so each weight follows from those below it.
+    """
+    weights = []
+    for carry in carries:
+        weights.append(sum(weights) - carry)
+    return weights
+
+
+def dac_weights(folder):
+    """Top-plate weight of each bit per volt of its bottom plate, per side."""
+    folder = Path(folder)
+    weights = {}
+    for side in "pn":
+        carries = [dac_carry(folder / f"dac_weights_{side}{bit}", side) for bit in range(BITS)]
+        weights[side] = weights_from_carries(carries)
+        total = sum(weights[side])
+        if not 0.8 < total < 1.0:
+            raise RunError(f"{folder}: the {side} weights add up to {total:.4f}, not an attenuated array")
+    return weights
+
+
+def held_curve(folder, weights, vref, vdd, holds=frontend.HOLDS):
+    """Input and held plate difference of each front_end hold, in the model's own DAC.
+
+    The held difference is the plate difference at balance less what the measured
+    weights put on the plates, so the DAC's attenuation sits in the weights alone.
+    """
+    folder = Path(folder)
+    rows = []
+    for index in range(holds):
+        path = folder / f"front_end_hold_{index}"
+        time, waves = read_wrdata(path, frontend.PLATES + frontend.CONTROLS)
+        moment = frontend.READ_TIME
+        vid = frontend.at(time, waves["v(inp_src)"] - waves["v(inn_src)"], moment)
+        residual = frontend.at(time, waves["v(xcore.topp)"] - waves["v(xcore.topn)"], moment)
+        placed = 0.0
+        for bit in range(BITS):
+            start = 1 if bit == BITS - 1 else 0
+            levels = {}
+            for side in "pn":
+                level = frontend.at(time, waves[f"v(d{side}{bit})"], moment)
+                if 0.1 * vdd < level < 0.9 * vdd:
+                    raise RunError(f"{path}: control d{side}{bit} at {level:.3f} V is not a logic level")
+                levels[side] = int(level > vdd / 2)
+            placed += vref * (weights["p"][bit] * (levels["p"] - start) - weights["n"][bit] * (levels["n"] - start))
+        rows.append((vid, residual - placed))
+    return np.array(rows)
+
+
+def delay_points(path, overdrive, offset, vdd, decisions=None):
+    """(overdrive past the offset, delay) of each decision of one comparator_delay run.
+
+    The rising decision sees +overdrive and the falling one -overdrive, each after a
+    large decision of the other sign. Where the offset outweighs the input, that
+    decision has the sign of the one before it and no edge to time, so it is left out.
+    """
+    decisions = decisions if decisions is not None else delay_decisions()
+    time, waves = read_wrdata(path, ["comp_clk", "q"])
+    points = []
+    for window, column, direction in decisions:
+        sign = 1.0 if direction == "rise" else -1.0
+        past_offset = sign * overdrive - offset
+        if past_offset * sign <= 0:
+            continue
+        delay = delay_module.decision_delay(time, waves["comp_clk"], waves[column], window,
+                                            vdd / 2, vdd / 2, direction)
+        points.append((abs(past_offset), delay))
+    return points
+
+
+def delay_envelope(points):
+    """Delay against overdrive, raised where needed so that it never grows with overdrive.
+
+    The two edges of the latch differ, so each overdrive takes the slowest delay
+    measured at it or at any larger overdrive.
+    """
+    if len(points) < 4:
+        raise RunError(f"{len(points)} timed decisions, need four or more")
+    table = []
+    slowest = 0.0
+    for overdrive, delay in sorted(points, reverse=True):
+        if not (math.isfinite(delay) and delay > 0 and overdrive > 0):
+            raise RunError(f"delay {delay} at overdrive {overdrive} is not a timed decision")
+        slowest = max(slowest, delay)
+        if table and math.isclose(table[-1][0], overdrive, rel_tol=1e-9):
+            table[-1] = (overdrive, slowest)
+        else:
+            table.append((overdrive, slowest))
+    return table[::-1]
+
+
+def delay_decisions():
+    """The decision windows of the comparator_delay post script."""
+    spec = importlib.util.spec_from_file_location("comparator_delay_post", ROOT / "benches/comparator_delay_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.DECISIONS
+
+
+# parameter file
+
+def parameter_text(parameters):
+    """The model's parameter file, one `name value...` line each."""
+    lines = [
+        f"vref {parameters['vref']:.9g}",
+        f"held_gain {parameters['held_gain']:.9g}",
+        f"held_offset {parameters['held_offset']:.9g}",
+        f"offset {parameters['offset']:.9g}",
+        f"noise {parameters['noise']:.9g}",
+    ]
+    for side in "pn":
+        for bit in range(BITS - 1, -1, -1):
+            lines.append(f"weight_{side} {bit} {parameters['weights'][side][bit]:.9g}")
+    for side in "pn":
+        for voltage, tau in parameters["tau"][side]:
+            lines.append(f"tau_{side} {voltage:.6g} {tau:.9g}")
+    for vid, volts in parameters["residual"]:
+        lines.append(f"residual {vid:.9g} {volts:.9g}")
+    for overdrive, delay in parameters["delay"]:
+        lines.append(f"delay {overdrive:.9g} {delay:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def residual_table(curve):
+    """Held transfer line and the departure from it in volts.
+
+    `curve` holds the input and the held plate difference before the DAC moves, so
+    the line and the departure are in plate volts.
+    """
+    curve = np.asarray(curve, dtype=float)
+    if curve.ndim != 2 or curve.shape[1] < 2 or curve.shape[0] < 3:
+        raise RunError("the held curve needs two columns and three rows")
+    vid, seen = curve[:, 0], curve[:, 1]
+    if np.any(np.diff(vid) <= 0):
+        raise RunError("the residual curve's inputs do not rise")
+    slope, intercept = np.polyfit(vid, seen, 1)
+    if not 0.9 < slope < 1.1:
+        raise RunError(f"held transfer slope {slope:.4f} is not near one")
+    departure = seen - (slope * vid + intercept)
+    return slope, intercept, np.column_stack([vid, departure])
+
+
+# block runs
+
+class Corner:
+    """What the sign-off run gives a command: folder, header, netlist and supplies."""
+
+    def __init__(self, environ=os.environ, root=None):
+        try:
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vref = float(environ["SIGNOFF_VREF"])
+        except KeyError as missing:
+            raise RunError(f"{missing.args[0]} is not set") from None
+        except ValueError:
+            raise RunError("SIGNOFF_VDD or SIGNOFF_VREF is not a number") from None
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        seed = environ.get("SIGNOFF_SEED", "").strip()
+        self.seed = int(seed) if seed else DEFAULT_SEED
+        self.root = Path(root) if root else Path.cwd()
+        if not self.header.is_file():
+            raise RunError(f"{self.header}: no header")
+        self.cells = netlist_cells(self.netlist)
+        self.nominal_header = self.header
+        text = self.header.read_text()
+        if MISMATCH_ON.search(text):
+            self.nominal_header = self.folder / "header_nominal.spice"
+            self.nominal_header.write_text(MISMATCH_ON.sub(".param MC_MM_SWITCH=0", text))
+
+    def run(self, deck, folder, params=None, nominal=False):
+        text = (self.root / deck).read_text()
+        header = self.nominal_header if nominal else self.header
+        return run_ngspice(self.folder / folder,
+                           prepare_deck(text, header, self.netlist, self.cells, self.root, params))
+
+
+def block_runs(corner, with_converter=False):
+    """Every block run the model takes its parameters from, at most three at once."""
+    jobs = {
+        "front_end": lambda: corner.run("benches/front_end.sp", "front_end"),
+        "sampler": lambda: corner.run("benches/sampler.sp", "sampler"),
+        "dac_weights": lambda: corner.run("benches/dac_weights.sp", "dac_weights"),
+        "comparator_offset": lambda: corner.run("benches/comparator_offset.sp", "comparator_offset"),
+        # The noise deck times a latch copy on a 1 mV input, which a drawn offset can
+        # overturn, so in a mismatch sample the estimate is made with nominal matching.
+        "comparator_noise": lambda: corner.run("benches/comparator_noise.sp", "comparator_noise", nominal=True),
+    }
+    for overdrive in OVERDRIVES_MV:
+        jobs[f"delay_{overdrive:g}mv"] = (
+            lambda overdrive=overdrive: corner.run("benches/comparator_delay.sp", f"comparator_delay_{overdrive:g}mv",
+                                                   {"overdrive": f"{overdrive:g}m"}))
+    if with_converter:
+        jobs = {"converter": lambda: corner.run("benches/converter.sp", "converter"), **jobs}
+
+    logs, errors = {}, []
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        for name, future in futures.items():
+            try:
+                logs[name] = future.result()
+            except (RunError, OSError) as error:
+                errors.append(f"{name}: {error}")
+    if errors:
+        raise RunError("; ".join(errors))
+    return logs
+
+
+def cpu_summary(folder):
+    """One line with the CPU seconds of each block run in the run folder."""
+    parts = []
+    for path in sorted(Path(folder).glob("*/cpu_seconds")):
+        parts.append(f"{path.parent.name} {path.read_text().strip()}")
+    return "CPU seconds of the block runs: " + ", ".join(parts)
+
+
+def gather_parameters(corner, logs):
+    """The model's parameters from the block runs of one corner."""
+    folder = corner.folder
+    try:
+        weights = dac_weights(folder / "dac_weights")
+        held = held_curve(folder / "front_end", weights, corner.vref, corner.vdd)
+        held_gain, held_offset, residual = residual_table(held)
+        tau = sampler_tau(folder / "sampler" / "sampler.txt")
+    except ValueError as error:
+        raise RunError(str(error)) from None
+
+    offset = printed_figure(logs["comparator_offset"], "offset_mv") * 1e-3
+    noise = printed_figure(logs["comparator_noise"], "noise_uv") * 1e-6
+    if abs(offset) > 0.05:
+        raise RunError(f"comparator offset {offset * 1e3:.3f} mV is outside the search range")
+    points = []
+    for overdrive in OVERDRIVES_MV:
+        path = folder / f"comparator_delay_{overdrive:g}mv" / "comparator_delay.txt"
+        points += delay_points(path, overdrive * 1e-3, offset, corner.vdd)
+    delays = delay_envelope(points)
+    if not 0 < noise < 5e-3:
+        raise RunError(f"comparator noise {noise * 1e6:.1f} uV is not plausible")
+    return {
+        "vref": corner.vref,
+        "held_gain": held_gain,
+        "held_offset": held_offset,
+        "offset": offset,
+        "noise": noise,
+        "weights": weights,
+        "tau": tau,
+        "residual": [tuple(row) for row in residual],
+        "delay": delays,
+    }
+
+
+def write_delay_table(path, delays):
+    lines = ["overdrive_mv delay_ns"] + [f"{overdrive * 1e3:g} {delay * 1e9:.4f}" for overdrive, delay in delays]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# model runs
+
+def compile_model(folder, root=ROOT):
+    folder = Path(folder)
+    image = folder / "sar_adc_model.vvp"
+    sources = [str(Path(root) / source) for source in ICARUS_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image)] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise RunError(f"iverilog: {(result.stderr or result.stdout).strip()}")
+    return image
+
+
+def run_model(image, params_path, codes_path, expected, noise=True, seed=DEFAULT_SEED, stimulus=()):
+    """Run the compiled model and return its codes, which must number `expected`."""
+    codes_path = Path(codes_path)
+    if codes_path.exists():
+        codes_path.unlink()
+    arguments = ["vvp", "-n", str(image), f"+model_params={params_path}", f"+model_seed={seed}",
+                 f"+model_noise={1 if noise else 0}", f"+codes={codes_path}", *stimulus]
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in output or "ERROR" in output:
+        raise RunError(f"vvp: {output.strip()[-400:]}")
+    try:
+        codes = spectrum.read_codes(codes_path)
+    except ValueError as error:
+        raise RunError(str(error)) from None
+    if codes.size != expected:
+        raise RunError(f"{codes_path}: {codes.size} codes, expected {expected}")
+    if np.any(codes < 0) or np.any(codes >= 2**BITS):
+        raise RunError(f"{codes_path}: a code outside 0 to {2**BITS - 1}")
+    return codes
+
+
+def fundamental_gain_error_pct(codes, cycles, amplitude, vref):
+    """Amplitude of the fundamental against the ideal 1024 codes over 2 VREF, in percent."""
+    power = spectrum.power_spectrum(spectrum.check_record(codes))
+    measured = math.sqrt(2 * power[cycles])
+    ideal = amplitude * 2**BITS / (2 * vref)
+    return (measured / ideal - 1) * 100
+
+
+def sine_figures(codes, cycles, amplitude, vref):
+    try:
+        figures = spectrum.sine_figures(codes, cycles)
+    except ValueError as error:
+        raise RunError(str(error)) from None
+    figures["gain_error_pct"] = fundamental_gain_error_pct(codes, cycles, amplitude, vref)
+    return figures
+
+
+def code_differences(transistor, model):
+    transistor = np.asarray(transistor, dtype=int)
+    model = np.asarray(model, dtype=int)
+    if transistor.shape != model.shape or transistor.size == 0:
+        raise RunError(f"{transistor.size} transistor codes against {model.size} model codes")
+    return int(np.max(np.abs(transistor - model)))
+
+
+def converter_codes(corner):
+    """The eight codes of the converter run, read by the converter's own post script."""
+    environ = dict(os.environ, SIGNOFF_DIR=str(corner.folder / "converter"),
+                   SIGNOFF_VDD=f"{corner.vdd}", SIGNOFF_VREF=f"{corner.vref}")
+    result = subprocess.run([sys.executable, str(corner.root / "benches/converter_post.py")],
+                            env=environ, capture_output=True, text=True, cwd=corner.root)
+    (corner.folder / "converter" / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"converter post: {result.stderr.strip()}")
+    count = len(codes_module.eight_inputs())
+    return np.array([int(printed_figure(result.stdout, f"code_{k}")) for k in range(count)])
+
+
+# commands
+
+def setting(environ, name, default):
+    text = environ.get(f"SIGNOFF_{name.upper()}", "").strip()
+    if not text:
+        return default
+    try:
+        return int(float(text))
+    except ValueError:
+        raise RunError(f"SIGNOFF_{name.upper()} = {text} is not a number") from None
+
+
+def sine_command(environ=os.environ):
+    corner = Corner(environ)
+    frames = setting(environ, "frames", SINE_FRAMES)
+    cycles = setting(environ, "cycles", SINE_CYCLES)
+    noise = setting(environ, "noise", 1) != 0
+
+    logs = block_runs(corner)
+    parameters = gather_parameters(corner, logs)
+    params_path = corner.folder / "model.params"
+    params_path.write_text(parameter_text(parameters))
+    write_delay_table(corner.folder / "delay_overdrive.txt", parameters["delay"])
+
+    image = compile_model(corner.folder, corner.root)
+    codes = run_model(image, params_path, corner.folder / "model_codes.txt", frames, noise=noise,
+                      seed=corner.seed, stimulus=[f"+frames={frames}", f"+cycles={cycles}",
+                                                  f"+amplitude={SINE_AMPLITUDE}"])
+    figures = sine_figures(codes, cycles, SINE_AMPLITUDE, corner.vref)
+
+    for name in ("sndr_db", "sfdr_db", "thd_db", "hd3_dbc", "enob", "gain_error_pct"):
+        print(f"{name} = {figures[name]:.3f}")
+    print(f"lowest_code = {figures['lowest_code']}")
+    print(f"highest_code = {figures['highest_code']}")
+    print("noise_estimate_uv is the comparator's .noise estimate, not a transient figure")
+    print(f"noise_estimate_uv = {parameters['noise'] * 1e6:.1f}")
+    print(f"model noise {'on' if noise else 'off'}, seed {corner.seed}, {frames} frames, {cycles} cycles")
+    print(cpu_summary(corner.folder))
+
+
+def agreement_command(environ=os.environ):
+    corner = Corner(environ)
+    logs = block_runs(corner, with_converter=True)
+    parameters = gather_parameters(corner, logs)
+    params_path = corner.folder / "model.params"
+    params_path.write_text(parameter_text(parameters))
+    transistor = converter_codes(corner)
+
+    # The transistors are silent in a transient, so the model runs without its noise too.
+    inputs = codes_module.eight_inputs()
+    inputs_path = corner.folder / "model_inputs.txt"
+    inputs_path.write_text("".join(f"{value:.6f}\n" for value in inputs))
+    image = compile_model(corner.folder, corner.root)
+    model = run_model(image, params_path, corner.folder / "model_codes.txt", inputs.size, noise=False,
+                      seed=corner.seed, stimulus=[f"+inputs={inputs_path}"])
+
+    for k, (ours, theirs) in enumerate(zip(model, transistor)):
+        print(f"transistor_code_{k} = {theirs}")
+        print(f"model_code_{k} = {ours}")
+    print(f"code_difference_lsb = {code_differences(transistor, model)}")
+    print(cpu_summary(corner.folder))
+
+
+# summaries of finished runs
+
+def read_vref(path):
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "vref":
+            return float(fields[1])
+    raise RunError(f"{path}: no vref")
+
+
+def read_weights(path):
+    """Bit weights of each side from a parameter file."""
+    weights = {"p": [None] * BITS, "n": [None] * BITS}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] in ("weight_p", "weight_n"):
+            weights[fields[0][-1]][int(fields[1])] = float(fields[2])
+    if any(value is None for side in "pn" for value in weights[side]):
+        raise RunError(f"{path}: weights missing")
+    return weights
+
+
+def run_folders(folder):
+    """Run folders under `folder` that hold a model's codes, in name order."""
+    folders = sorted(path.parent for path in Path(folder).glob("**/model_codes.txt"))
+    if not folders:
+        raise RunError(f"{folder}: no model run")
+    return folders
+
+
+def compare_command(args):
+    folders = run_folders(args.folder)
+    if len(folders) != 1:
+        raise RunError(f"{args.folder}: {len(folders)} model runs, expected one")
+    vref = read_vref(folders[0] / "model.params")
+    ours = spectrum.read_codes(folders[0] / "model_codes.txt")
+    theirs = spectrum.read_codes(args.transistor)
+    if ours.size != theirs.size:
+        raise RunError(f"{ours.size} model codes against {theirs.size} transistor codes")
+    figures = [sine_figures(codes, args.cycles, SINE_AMPLITUDE, vref) for codes in (ours, theirs)]
+    print(f"{'figure':16} {'model':>9} {'transistors':>12}")
+    for name in ("sndr_db", "sfdr_db", "thd_db", "hd3_dbc", "enob", "gain_error_pct", "lowest_code", "highest_code"):
+        if name.endswith("_code"):
+            print(f"{name:16} {figures[0][name]:9d} {figures[1][name]:12d}")
+        else:
+            print(f"{name:16} {figures[0][name]:9.2f} {figures[1][name]:12.2f}")
+    print(f"SNDR of the model less the transistors' {figures[0]['sndr_db'] - figures[1]['sndr_db']:+.2f} dB")
+
+
+def samples_command(args):
+    folders = run_folders(args.folder)
+    if len(folders) < 2:
+        raise RunError(f"{args.folder}: {len(folders)} sample, need two or more to compare")
+    weights = []
+    for folder in folders:
+        codes = spectrum.read_codes(folder / "model_codes.txt")
+        figures = sine_figures(codes, args.cycles, SINE_AMPLITUDE, read_vref(folder / "model.params"))
+        weights.append(read_weights(folder / "model.params"))
+        print(f"{folder.name}: SNDR {figures['sndr_db']:.2f} dB, ENOB {figures['enob']:.2f}")
+
+    # Draws that share their arrays would give the same weights to the last digit.
+    lsb = weights[0]["p"][0]
+    spread = max(abs(draw[side][bit] - weights[0][side][bit]) / lsb
+                 for draw in weights[1:] for side in "pn" for bit in range(BITS))
+    if spread == 0:
+        raise RunError("every sample has the same DAC weights, so the arrays were not drawn")
+    print(f"largest weight difference from {folders[0].name} {spread:.3f} LSB")
+
+
+COMMANDS = {"sine": sine_command, "agreement": agreement_command}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="real-number model benches and their summaries")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("sine", help="the model bench, run by sign-off")
+    commands.add_parser("agreement", help="the agreement bench, run by sign-off")
+    compare = commands.add_parser("compare", help="a model sine against transistor codes")
+    compare.add_argument("--cycles", type=int, required=True)
+    compare.add_argument("folder", help="output folder of the model run")
+    compare.add_argument("transistor", help="codes of the transistor run")
+    samples = commands.add_parser("samples", help="SNDR and weights of each mismatch sample")
+    samples.add_argument("--cycles", type=int, default=SINE_CYCLES)
+    samples.add_argument("folder", help="output folder of the sample runs")
+    args = parser.parse_args(argv)
+    try:
+        if args.command in COMMANDS:
+            COMMANDS[args.command]()
+        elif args.command == "compare":
+            compare_command(args)
+        else:
+            samples_command(args)
+    except (RunError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -157,3 +157,100 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 | `signoff run signoff/comparator.toml` | 44 s in all (16 s wall), with DRC, LVS, extraction and the fault |
 | `make sine FRAMES=128` | about 1230 s at one corner |
 | `make gmid` | 42 s |
+
+## Register bench and flow
+
+The `logic` bench runs the self-checking testbench on the model with its ideal parameters (301 frames: the idle input after reset, full scale, over range, both sides of every bit's transition and 256 random inputs) and the reset test, both in Icarus. The `flow` bench places and routes the register in the stock flow and times the routed database with one Liberty corner loaded at a time. The fast corner is ff_n40C_1v95 rather than ff_100C_1v95, because at 1.95 V the cells are quicker cold (buf_2 at its smallest load 45 ps against 49 ps, dfrtp_1 clock to output 176 ps against 188 ps). Both corners read the flow's own extraction, which has a single nominal RC corner.
+
+| figure | value | run |
+|---|---|---|
+| bench failures | 0 | `logic`, tt |
+| unknown outputs after reset | 0 | `logic`, tt |
+| routing violations | 0 | `flow`, tt |
+| derate | 5 % | `flow`, tt |
+| setup slack, slow / fast | 1.71 / 3.83 ns | `flow`, tt, routed |
+| hold slack, slow / fast | 0.88 / 0.098 ns | `flow`, tt, routed |
+| bench failures with the planted P and N exchange | 14448 | `logic` on a patched copy |
+
+The routed register is 92.4 by 92.4 um with 273 cells at 45 % utilization. The `logic` bench takes about 5 CPU seconds. The `flow` bench takes 200 to 255 CPU seconds (150 to 196 s wall, of which the flow's own steps take 114 to 148 s on two cores).
+
+### Power-up state hidden by one clock edge
+
+The first reset test let the clock run for two cycles before asserting RST_N, and by then dp, dn and sample were already known. An `if` on an unknown cycle count takes its else branch in simulation, so the array controls fell back to the start code with no reset at all. RST_N is now asserted ahead of the first clock edge, and the test fails if any output is known before it.
+
+### Falling edge of comp_clk left unbounded
+
+comp_clk follows CLK through the register's OR gate, so OpenSTA times it as a clock that is also data. With an output delay against the falling edge alone, the falling transition was checked against the next falling edge a whole period later. A second output delay against the rising edge now holds it within 5 ns of the falling edge (on the routed register at the slow corner, 36.0 ns required against 32.8 ns arrival).
+
+## Register netlist for the power bench
+
+The `power` bench now takes the register as Yosys writes it with `write_spice`. After mapping onto the kit's cells, the synthesis script reads one empty module for each `.subckt` of the kit's SPICE, made by `mk/rtl.mk` with the pins in the same order, so every instance lists its pins as the kit's subcircuit expects. `add -global_input` then ties the four supply pins of every cell to ports of the register, and the kit's cell SPICE is included whole. In the register dp[0] and dn[0] are one net, because the decision on bit 0 goes to DOUT and never to the arrays. `write_spice` would join the two ports with a 0 V source, so a `buf_2` drives dp[0] instead.
+
+The netlister used before named each net after the first port that carried it, which left dn[0] as a port with nothing behind it. The N array's bit 0 driver therefore had a floating input in the power bench (ngspice reported a singular matrix at `dn0`, and the operating point put it at 1.02 V), and its crowbar current was counted as power. With the Yosys netlist the power at tt is 0.186 mW (174.6 uW from VDD and 11.5 uW from VREF), against 0.218 mW before, in 653 CPU seconds.
+
+## Real-number model
+
+The `model` and `agreement` benches take every parameter from block runs at their own corner, made through the sign-off header and netlist with the comparator extracted and the sampler, arrays and drivers as schematics (the equations and the parameter table are on the model page).
+
+### DAC weights from single steps
+The first `dac_weights` deck stepped each bit alone from the start code and read the plate 28 ns later. Bit 9 moved its plate by 0.48 V and read 0.4818 of VREF, while the lower bits and the dummy added up to 0.4782, so the model saw the MSB transition about 4 LSB too large (each side counts) and gave 53.4 dB at tt, where the same bench now gives 59.97 dB. The plate's parasitics (the sampler's junctions and the preamp's gates) are not linear over such a swing, while every close decision is made with both plates near 0.9 V. The deck now reads each bit's carry instead: it samples one side with bit k at VREF and the bits below at VSS, and swaps them, which moves the plate by about one LSB from 0.9 V. The weights then follow from bit 0 upwards and come out binary to 0.01 % at tt (0.9609 of the ideal on the P plate, 0.9608 on the N plate, before the other plate's 1.3 % share is taken off).
+
+The front end's held difference is recomputed from the `front_end` holds with these weights, rather than taken from its `seen_v`. That column adds back an ideal DAC scaled by the attenuation of a bit 9 step (0.9635 at tt), which differs from the carries' 0.948 for the differential plate, and with the measured weights it would have counted the attenuation twice. Its departure from the fitted line is at most 0.61 mV at tt.
+
+### Model against the transistor sine
+`make model-sine CORNER=...` runs the model without noise on the 128-frame, 63-cycle record of `make sine`, and compares it with the transistor codes in `build/sine` (made on the same cells). The aim is 1.5 dB.
+
+| corner | model SNDR (dB) | transistor SNDR (dB) | difference (dB) | model HD3 (dBc) | transistor HD3 (dBc) | model gain error | transistor gain error |
+|---|---|---|---|---|---|---|---|
+| tt | 60.45 | 60.28 | +0.17 | -67.1 | -65.5 | 4.42 % | 4.40 % |
+| slow_cold | 59.38 | 59.27 | +0.11 | -63.9 | -63.3 | 3.17 % | 3.15 % |
+| fast_hot | 59.83 | 59.33 | +0.50 | -64.5 | -63.2 | 5.65 % | 5.64 % |
+
+The model reads up to 0.5 dB high, within the aim at every corner, and its codes span the same range as the transistors' to one code. A 128-frame record reads SNDR to about 0.5 dB, so the gap at fast_hot is within the record's own spread. Moving the model's input updates off the clock edges and stepping it every 1 ns (see below) moved its 128-frame tt figure from 59.64 to 60.45 dB and its 1024-frame figure by only 0.01 dB.
+
+### Model and agreement benches
+`signoff sim signoff/urbolt.toml model --corner ...`, 1024 frames at 503 cycles, noise on with seed 1:
+
+| corner | sndr_db | sfdr_db | thd_db | enob | gain_error_pct | noise_estimate_uv |
+|---|---|---|---|---|---|---|
+| tt | 59.97 | 66.58 | -66.21 | 9.67 | 4.43 | 150.0 |
+| slow_cold | 59.20 | 63.69 | -63.41 | 9.54 | 3.18 | 124.8 |
+| fast_hot | 59.09 | 63.52 | -63.33 | 9.52 | 5.65 | 187.7 |
+
+The `sndr` row (at least 56 dB) and its 58 dB stretch row are met at every corner. The gain errors are those of the converter bench's eight codes within 0.03 % (4.46, 3.20 and 5.62 %).
+
+The `agreement` bench converts the eight DC inputs of the converter bench on the transistors (extracted comparator, co-simulated register) and on the model with its noise off. Every code agrees at every corner, so `code_difference_lsb` is 0 against the 1 LSB row.
+
+| corner | codes, transistors and model |
+|---|---|
+| tt | 44, 178, 311, 445, 579, 713, 846, 980 |
+| slow_cold | 50, 182, 314, 446, 578, 711, 843, 974 |
+| fast_hot | 39, 174, 309, 444, 580, 715, 850, 985 |
+
+### Delay below the table
+The two lowest points of the delay table at tt are a falling and a rising decision 0.02 mV apart (1.55 and 1.42 ns), and the line through them fell 4 ns for each factor of e in the overdrive. Extended below the table, it left decisions under 0.3 uV unresolved, one of them in the 1024 frames at tt. The model now extends the table along the line through its end points, 0.11 ns for each factor of e at tt, and the tt SNDR moved from 59.98 to 59.97 dB. The slow_cold and fast_hot codes did not change.
+
+### Hold timing in the model's testbench
+The model's top first updated the sine on the same 0.5 ns grid as the clock edges, so a hold could read the input either side of an update. Its inputs now move a quarter step after the edges, and the tracking and the input both step every 1 ns, which is within a microvolt of the sine at 491 kHz and halves the run time.
+
+### Planted fault
+The fault `fault-dac-msb-to-bit8` puts the MSB group of both arrays on the bit 8 driver. On a patched copy at tt, the carries read bit 9 at 0.0032 and bit 8 at 0.718 of VREF on the P plate (0.474 and 0.237 clean). The `model` bench then stops before the model runs, because the `front_end` deck ends its run when its bit 9 step gives an attenuation of 2.2e-6, so the `sndr` row is left without a value rather than below its limit. With that check in the deck taken out of the patched copy as well, the bench runs through and reads 12.2 dB at tt (SFDR 19.0 dB). The `front_end` post script makes the same attenuation check on its own.
+
+### Mismatch
+`make model-mismatch` runs the `model` bench at tt on five seeded samples, in which every block run draws its own MIM units and devices, and on the nominal devices. It is reported and not gated. These runs were made before the delay table was extended along its end points, which moved the nominal figure by 0.01 dB.
+
+| run | nominal | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 |
+|---|---|---|---|---|---|---|
+| SNDR (dB) | 59.98 | 60.09 | 59.47 | 60.13 | 60.17 | 60.19 |
+
+The weights of the samples differ from the nominal ones by up to 0.63 LSB. The comparator offset of each sample comes from its own search (-1.44 mV in sample 1, against -0.46 mV nominal), and the noise estimate is made with nominal matching, because a drawn offset can overturn the 1 mV decision by which the noise deck times its latch copy. Note that each block run is a draw of its own circuit, so a sample joins the weights of one draw to the offset and the held curve of others rather than modelling one die.
+
+### CPU of the model benches
+User plus system seconds of one `signoff sim` with other runs sharing the machine. Each command runs its blocks three at a time.
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `model` | 269 to 281 s | 293 s | 249 s |
+| `agreement` | 357 s | 361 s | 361 s |
+
+At tt the `model` bench's block runs took `front_end` 98 s, `sampler` 68 s, `dac_weights` 33 s, `comparator_offset` 17 s, the four delay runs 41 s and `comparator_noise` 2.5 s, and the model itself about 19 s in Icarus. `agreement` adds the converter deck (102 s) and runs the model on eight frames only. With a tolerance of 1e-5 in the carry deck and six overdrives in the delay sweep, the `agreement` bench took 400 s. A tolerance of 1e-4 moved no weight by more than 0.04 LSB and saved 16 s, and four overdrives are enough for a delay that stays under 4 ns.

@@ -1,22 +1,97 @@
 # Real-number model
 
-The behavioural model is not built yet. This page holds the rules it must follow, so that the block runs it will take its parameters from are set up to suit it.
+The model `model/sar_adc_model.sv` is a SystemVerilog module with real-valued inputs that stands where `sar_analog` stands, so the register `rtl/sar_logic.sv` drives it exactly as it drives the transistors. Every measured number in it is read at run time from a parameter file, and the `model` and `agreement` benches write that file from block runs made at the same corner, through the sign-off header and netlist, with the drawn comparator extracted.
+
+## Ports
+
+| port | direction | type | meaning |
+|---|---|---|---|
+| `vinp`, `vinn` | input | real | input voltages at the source side of the sampling switches (V), each driven through the source's 1 kohm |
+| `sample` | input | logic | high while the top plates track |
+| `comp_clk` | input | logic | latch clock, high for reset, decides on its falling edge |
+| `dp[9:0]`, `dn[9:0]` | input | logic | bottom-plate controls of the P and N arrays, 1 for VREF |
+| `comp` | output | logic | the SR latch output, 1 when `top_p` was above `top_n` |
+
+## Equations
+
+While `sample` is high, each top plate follows its input through a first-order lag whose time constant depends on the plate voltage:
+
+    dv/dt = (vin - v) / tau(v),    tau(v) = (1 kohm + Ron(v)) C
+
+The model steps this every 1 ns with the exact solution for an input that is a straight ramp over the step, which is within a microvolt of the sine at 491 kHz. When `sample` falls, the tracked difference `x = vp - vn` becomes the held difference through the front end's transfer at balance:
+
+    h = g x + b + r(x)
+
+Here `g` and `b` are the fitted line and `r(x)` is the departure from it, interpolated between the measured holds and held constant past the outer ones. The DAC then moves the plate difference from its start code `s` (bit 9 at VREF, the rest at VSS) by its measured weights:
+
+    d = h + VREF sum_k [ wp_k (dp_k - s_k) - wn_k (dn_k - s_k) ]
+
+The drivers do not invert, so a control at 1 puts its bottom plates at VREF. At each falling edge of `comp_clk` the comparator decides on
+
+    e = d - Vos + sigma n
+
+where `Vos` is the comparator's systematic offset, `sigma` its noise and `n` a seeded unit Gaussian draw. The decision is `e > 0`, and it reaches `comp` after the delay at overdrive `|e|`, interpolated in the log of the overdrive. Below the smallest measured overdrive the delay is extended in log(overdrive), as a regenerative latch behaves, along the line through the table's end points (the two edges of the latch make neighbouring points too uneven to extend), and above the largest it is held. A delay of 31.25 ns or more (the low half of the clock) leaves the decision unresolved, and `comp` keeps its last value, as the SR latch does.
+
+Gain error is not a parameter. It follows from `g` and the weights, and the `model` bench reports it.
 
 ## Parameters
 
-Every parameter comes from a block run at the same corner as the model run, made by the model's own `command` bench through the sign-off header and netlist.
-
-| parameter | source run | note |
+| name in the file | meaning | source run |
 |---|---|---|
-| input seen at balance | `front_end` | residual curve, see below |
-| tracking of each side | `sampler` | Ron(V) for a first-order lag, or its measured harmonics |
-| DAC weights with top-plate attenuation | `sar_cdac` with the full top-plate load | |
-| comparator offset | `comparator_offset` search | |
-| comparator noise | `comparator_noise` | an estimate from `.noise`, and reported as one |
-| comparator delay against overdrive | `comparator_delay` at several overdrives | |
+| `vref` | reference (V) | the corner's `vref` |
+| `tau_p`, `tau_n` | plate voltage (V) and tracking time constant (s), one line a point | `sampler`, the coherent sine on the sampler and arrays |
+| `held_gain`, `held_offset` | fitted line of the held difference against the input (V/V, V) | `front_end`, the 37 holds at balance |
+| `residual` | input difference (V) and departure from the line (V), one line a hold | `front_end`, the same holds |
+| `weight_p`, `weight_n` | bit and its top-plate weight (V/V), attenuation included | `dac_weights`, the carries of each side |
+| `offset` | systematic offset (V) | `comparator_offset`, the search with nominal matching |
+| `noise` | rms noise (V) | `comparator_noise`, a `.noise` estimate, with nominal matching in a mismatch sample |
+| `delay` | overdrive past the offset (V) and delay (s), one line a point | `comparator_delay` at overdrives of 0.1 to 100 mV |
 
-## Input seen at balance
+A line starting with `#` is a comment. A missing, repeated or unknown name, a value that is not a number, a table that does not rise, or a missing file stops the model with `$fatal`. `tests/cases/model_ideal.params` is an ideal core (binary weights without attenuation, no offset, noise or residual, 1 ns decisions), which gives the ideal codes.
 
-The charge frozen on the top plates at the hold is returned to them in a way that depends on the input, so the input that the comparator sees at its last decision is not a straight copy of the held one. The preamp now holds its tail off while tracking, which leaves its own share at 0.006 to 0.008 LSB (`gate_charge`), and the rest is the sampling switches' channel charge at the hold, 0.33 to 0.43 LSB from a straight line over the three corners.
+### How the block runs are read
 
-The `front_end` bench holds 37 inputs over +-0.9 V, sets the DAC to the state of each input's last decision and writes `front_end_residual.txt` in its run folder, with the input, the input seen at balance and its departure from the fitted line in LSB. The model applies that departure, interpolated in the input, as an input-dependent offset ahead of its DAC, and the gain and offset of the fitted line as the held transfer.
+The tracking time constant is fitted from the `sampler` bench's sine, not from its DC sweep of Ron, because the sweep is not written out and the fit gives `(1 kohm + Ron(v)) C` directly, with the plate capacitance of the corner. We fit `tau` as a fourth-order polynomial in the plate voltage to `(vin - v) = tau(v) dv/dt` over one period, and tabulate it from 0.4 to 1.4 V.
+
+The DAC weights come from carries rather than from single steps. `benches/dac_weights.sp` samples one side's plate with bit k at VREF and the bits below it at VSS, then swaps them, which moves the plate difference by the lower bits' weight less bit k's, about one LSB. Each weight then follows from those below it, starting from bit 0. The plate stays within a few LSB of 0.9 V, where every close decision is made, while a single 0.5 V step of bit 9 reads the weight about 0.8 % high because the plate's parasitics are not linear over that swing. That error alone gives the MSB transition about 4 LSB too much and costs the model 6 dB. The runs go through the converter's own `sar_analog` wiring, so a fault in it or in `sar_cdac` shows in the weights.
+
+The front end's held difference is taken from the `front_end` holds with the model's own weights. It is the plate difference at balance less what the measured weights put on the plates for the state the DAC is in. The `front_end` post script scales an ideal binary DAC by the attenuation of a bit 9 step instead, and using its `seen_v` with the measured weights would count the attenuation twice. The fitted line of this held difference is the held transfer, and the departure from it is `r(x)`, at most 0.61 mV at tt.
+
+The delay deck sees +overdrive in one decision and -overdrive in the other, each after 50 mV of the other sign. The comparator's own offset adds to one and takes from the other, so each decision is tabulated at its overdrive past the offset. Where the offset is larger than the input, that decision keeps the sign of the one before it and has no edge, and it is left out. The two edges differ, so the table takes at each overdrive the slowest delay measured there or at any larger overdrive.
+
+In a mismatch sample every block run draws its own devices and MIM units, so the weights, the held curve, the offset and the delays are the sample's. The noise deck is the exception. It times a copy of the latch on a 1 mV input, which a drawn offset can overturn, so its estimate is made with nominal matching.
+
+## Running
+
+Both benches run their blocks at the corner, at most three ngspice runs at once, each in its own folder under the run folder, then compile the model with the register and `model/sar_adc_model_top.sv` in Icarus:
+
+```
+signoff sim signoff/urbolt.toml model --corner tt
+signoff sim signoff/urbolt.toml agreement --corner tt
+```
+
+`model` converts 1024 frames of a 1.8 V pp differential sine at 503/1024 MHz with the noise on and a fixed seed (the sample's seed in a mismatch run). It prints SNDR, SFDR, THD, HD3, ENOB and the gain error of the fundamental, and the comparator noise estimate it used. Its run folder keeps `model.params`, `model_codes.txt` (one code a line, frame order) and `delay_overdrive.txt`. `--at frames=N --at cycles=M --at noise=0` changes the record and turns the noise off.
+
+`agreement` also runs the converter deck with the co-simulated register and the converter's post script, then the model at the same eight DC inputs, and prints both sets of codes and their largest difference. The model's noise is off there, because the transistors are noise-free in a transient.
+
+| target | what it does |
+|---|---|
+| `make model-sine CORNER=tt` | the model without noise on the 128-frame, 63-cycle record of `make sine`, with both sets of figures side by side |
+| `make model-mismatch` | the `model` bench on five seeded mismatch samples at tt, printing each SNDR |
+
+The model also runs on its own with a parameter file:
+
+```
+iverilog -g2012 -o build/model/top.vvp rtl/sar_logic.sv model/sar_adc_model.sv model/sar_adc_model_top.sv
+vvp -n build/model/top.vvp +model_params=tests/cases/model_ideal.params +frames=1024 +cycles=503 +codes=build/model/codes.txt
+```
+
+| plusarg | module | meaning |
+|---|---|---|
+| `+model_params=PATH` | model | parameter file, required |
+| `+model_seed=N` | model | noise seed, 1 by default |
+| `+model_noise=0` | model | noise off |
+| `+codes=PATH` | top | codes out, one a line |
+| `+frames=N +cycles=M` | top | coherent sine of M periods in N frames |
+| `+amplitude=A` | top | sine peak differential amplitude (V), 0.9 by default |
+| `+inputs=PATH` | top | DC differential inputs instead, one a line, one a frame |
