@@ -25,7 +25,7 @@ rrst rst_src rst_n 1k
 * register
 xreg clk rst_n q sample comp_clk dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid vdd 0 sar_logic_gates
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid vdd 0 vdd 0 sar_logic_gates
 
 * converter
 xcore vinp vinn vref ibias sample comp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
