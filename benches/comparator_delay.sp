@@ -10,12 +10,14 @@ xbias ibias tail vdd 0 sar_bias
 * inputs
 * Each decision at the overdrive follows a 50 mV decision of the other sign. The input moves
 * 1.7 ns after the clock edge, once the first decision has resolved, and settles over 7.5 time
-* constants. The model's bench sweeps the overdrive, and the delay row is read at 1 mV.
+* constants. The model's bench sweeps the overdrive about the comparator's offset (centre),
+* and the delay row is read at 1 mV about zero.
 .param overdrive=1m
-vinp srcp 0 pwl(0 0.875 33n 0.875 33.1n {0.9+overdrive/2} 95.5n {0.9+overdrive/2} 95.6n 0.925
-+ 158n 0.925 158.1n {0.9-overdrive/2})
-vinn srcn 0 pwl(0 0.925 33n 0.925 33.1n {0.9-overdrive/2} 95.5n {0.9-overdrive/2} 95.6n 0.875
-+ 158n 0.875 158.1n {0.9+overdrive/2})
+.param centre=0
+vinp srcp 0 pwl(0 0.875 33n 0.875 33.1n {0.9+(centre+overdrive)/2} 95.5n {0.9+(centre+overdrive)/2}
++ 95.6n 0.925 158n 0.925 158.1n {0.9+(centre-overdrive)/2})
+vinn srcn 0 pwl(0 0.925 33n 0.925 33.1n {0.9-(centre+overdrive)/2} 95.5n {0.9-(centre+overdrive)/2}
++ 95.6n 0.875 158n 0.875 158.1n {0.9-(centre-overdrive)/2})
 rsrcp srcp topp 1k
 rsrcn srcn topn 1k
 

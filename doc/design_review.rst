@@ -49,9 +49,10 @@ Review of the plan
      - Tracking distortion of the sampler was missing from the SNDR budget.
      - major
      - The sampler bench prints the Ron spread and HD3 of a coherent sine on
-       the sampler and arrays. The 30 ohm target is missed at slow_cold (see
-       the design notes), so this stays open against the ``sndr`` row.
-     - ``sampler`` (``ron_spread_ohm``, ``hd3_dbc``); ``model`` once built
+       the sampler and arrays, held to -66 dBc by a project row. The model
+       tracks through tau(v) fitted to the same bench's sine, so the
+       distortion is in the ``sndr`` row.
+     - ``sampler`` (row sampler_hd3); ``model`` (row sndr)
    * - DR5
      - The preamp pair's flicker noise was left out; with 10 um^2 the
        comparator total rose past the stretch row.
@@ -95,13 +96,16 @@ Second review of the plan
        last decision. A held-voltage transfer, Ron(V) and constant DAC
        weights cannot show it, so the model could overstate SNDR.
      - major
-     - The model's input transfer is to be fitted from input to balanced
-       decision with the biased preamp connected, on a fine input grid, and
-       the term enters the noise and linearity budget. The ``gate_charge``
-       run found 5.3 fC peak at tt (0.66 LSB, and 0.78 LSB at fast_hot),
-       about half the estimate in the finding.
-     - ``gate_charge`` (run by hand, no row); open until the model is built
-       (pending list)
+     - The model's input transfer is taken from input to balanced decision
+       with the biased comparator connected, at 37 held inputs, and the term
+       enters the noise and linearity budget. The ``gate_charge`` run found
+       5.3 fC peak at tt (0.66 LSB, and 0.78 LSB at fast_hot), about half the
+       estimate in the finding. The preamp's tail is now held off while
+       tracking, which leaves 0.006 to 0.008 LSB.
+     - ``gate_charge`` (run by hand, no row); ``front_end`` (row
+       front_end_transfer); ``model`` takes the held transfer at balance from
+       the ``front_end`` holds (row sndr), and ``agreement`` compares its
+       codes with the transistors' (row model_agreement)
    * - DR10
      - Delay, kickback and codes are bound with the extracted comparator, yet
        the benches load the schematic, so a drawn comparator could pass on
@@ -111,7 +115,8 @@ Second review of the plan
        The delay, kickback and converter benches then load its extracted
        netlist, fail if it is missing, and print which netlist they used.
        Until then the three rows are held to the schematic and listed.
-     - ``comparator_delay``, ``kickback``, ``converter``; pending list
+     - ``comparator_delay``, ``kickback``, ``converter`` on the extracted
+       comparator; ``signoff/comparator.toml``
    * - DR11
      - Stepping the offset search by ``alterparam`` and ``reset`` could draw
        new mismatch at every step and report a sigma about 0.7 of the true
@@ -178,8 +183,9 @@ Review after the first build
      - minor
      - The ``front_end`` bench writes its residual curve for the model to
        take as an input-dependent offset.
-     - ``front_end`` (``front_end_residual.txt``); ``model`` and
-       ``agreement`` once built
+     - ``front_end`` (``front_end_residual.txt``); ``model`` (row sndr);
+       ``agreement`` (row model_agreement); ``make model-sine`` against
+       ``make sine``, recorded in the design notes
    * - DR17
      - The preamp tail sits close to the mirror's saturation voltage at
        slow_cold, and at slow and hot with 1.62 V the current may fall.

@@ -358,3 +358,59 @@ def test_noise_deck_gets_a_header_without_mismatch(tmp_path):
 def test_corner_without_its_header_fails(tmp_path):
     with pytest.raises(RunError, match="SIGNOFF_HEADER"):
         model.Corner({"SIGNOFF_DIR": str(tmp_path)})
+
+
+# delay against overdrive
+
+DECISIONS = [((65e-9, 124e-9), "q", "rise"), ((190e-9, 249e-9), "q", "fall")]
+
+
+def delay_run(path, rise_delay, fall_delay, vdd=1.8):
+    """comp_clk low from 93.75 to 125 ns and from 218.75 to 250 ns, q moving after each fall."""
+    time = np.arange(0, 260e-9, 0.05e-9)
+    clock = np.where(((time > 93.75e-9) & (time < 125e-9)) | ((time > 218.75e-9) & (time < 250e-9)), 0.0, vdd)
+    q = np.where((time > 93.75e-9 + rise_delay) & (time < 218.75e-9 + fall_delay), vdd, 0.0)
+    write_wrdata(path, time, {"comp_clk": clock, "q": q})
+    return path
+
+
+def test_delay_points_read_both_edges(tmp_path):
+    path = delay_run(tmp_path / "delay.txt", 1.5e-9, 2.0e-9)
+    points = model.delay_points(path, 1e-3, 0.0, 1.8, decisions=DECISIONS)
+    assert [overdrive for overdrive, _ in points] == pytest.approx([1e-3, 1e-3])
+    assert [delay for _, delay in points] == pytest.approx([1.5e-9, 2.0e-9], abs=0.06e-9)
+
+
+def test_delay_points_centred_on_the_offset(tmp_path):
+    path = delay_run(tmp_path / "delay.txt", 1.5e-9, 2.0e-9)
+    points = model.delay_points(path, 1e-3, -0.4e-3, 1.8, centre=-0.4e-3, decisions=DECISIONS)
+    assert [overdrive for overdrive, _ in points] == pytest.approx([1e-3, 1e-3])
+
+
+def test_delay_points_skip_a_decision_the_offset_outweighs(tmp_path):
+    path = delay_run(tmp_path / "delay.txt", 1.5e-9, 2.0e-9)
+    points = model.delay_points(path, 1e-3, 1.5e-3, 1.8, decisions=DECISIONS)
+    assert points == [(pytest.approx(2.5e-3), pytest.approx(2.0e-9, abs=0.06e-9))]
+
+
+def test_delay_points_with_swapped_edges_fail(tmp_path):
+    path = delay_run(tmp_path / "delay.txt", 1.5e-9, 2.0e-9)
+    swapped = [(window, column, "fall" if direction == "rise" else "rise") for window, column, direction in DECISIONS]
+    with pytest.raises(ValueError):
+        model.delay_points(path, 1e-3, 0.0, 1.8, decisions=swapped)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_delay_envelope_keeps_the_slower_edge(order):
+    points = [(1e-4, 3e-9), (1e-4, 2e-9), (1e-3, 1.5e-9), (1e-3, 1.8e-9), (1e-2, 1e-9), (1e-1, 0.9e-9)][::order]
+    assert model.delay_envelope(points) == [(1e-4, 3e-9), (1e-3, 1.8e-9), (1e-2, 1e-9), (1e-1, 0.9e-9)]
+
+
+def test_delay_envelope_never_grows_with_overdrive():
+    points = [(1e-4, 2e-9), (1e-3, 2.5e-9), (1e-2, 1e-9), (1e-1, 0.9e-9)]
+    assert model.delay_envelope(points)[0] == (1e-4, 2.5e-9)
+
+
+def test_delay_envelope_needs_four_decisions():
+    with pytest.raises(RunError):
+        model.delay_envelope([(1e-3, 1e-9), (1e-2, 0.9e-9), (1e-1, 0.8e-9)])

@@ -241,19 +241,19 @@ def held_curve(folder, weights, vref, vdd, holds=frontend.HOLDS):
     return np.array(rows)
 
 
-def delay_points(path, overdrive, offset, vdd, decisions=None):
+def delay_points(path, overdrive, offset, vdd, centre=0.0, decisions=None):
     """(overdrive past the offset, delay) of each decision of one comparator_delay run.
 
-    The rising decision sees +overdrive and the falling one -overdrive, each after a
-    large decision of the other sign. Where the offset outweighs the input, that
-    decision has the sign of the one before it and no edge to time, so it is left out.
+    The rising decision sees centre + overdrive and the falling one centre - overdrive,
+    each after a large decision of the other sign. Where the offset outweighs the input,
+    that decision has the sign of the one before it and no edge to time, so it is left out.
     """
     decisions = decisions if decisions is not None else delay_decisions()
     time, waves = read_wrdata(path, ["comp_clk", "q"])
     points = []
     for window, column, direction in decisions:
         sign = 1.0 if direction == "rise" else -1.0
-        past_offset = sign * overdrive - offset
+        past_offset = centre + sign * overdrive - offset
         if past_offset * sign <= 0:
             continue
         delay = delay_module.decision_delay(time, waves["comp_clk"], waves[column], window,
@@ -381,16 +381,21 @@ def block_runs(corner, with_converter=False):
         # overturn, so in a mismatch sample the estimate is made with nominal matching.
         "comparator_noise": lambda: corner.run("benches/comparator_noise.sp", "comparator_noise", nominal=True),
     }
-    for overdrive in OVERDRIVES_MV:
-        jobs[f"delay_{overdrive:g}mv"] = (
-            lambda overdrive=overdrive: corner.run("benches/comparator_delay.sp", f"comparator_delay_{overdrive:g}mv",
-                                                   {"overdrive": f"{overdrive:g}m"}))
     if with_converter:
         jobs = {"converter": lambda: corner.run("benches/converter.sp", "converter"), **jobs}
 
+    # The delay sweep is centred on the offset, so it waits for the search.
+    def delay_sweep():
+        offset = offset_of(logs_done["comparator_offset"].result())
+        for overdrive in OVERDRIVES_MV:
+            corner.run("benches/comparator_delay.sp", f"comparator_delay_{overdrive:g}mv",
+                       {"overdrive": f"{overdrive:g}m", "centre": f"{offset:.6e}"})
+        return offset
+
     logs, errors = {}, []
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        logs_done = {name: pool.submit(job) for name, job in jobs.items()}
+        futures = dict(logs_done, delay_sweep=pool.submit(delay_sweep))
         for name, future in futures.items():
             try:
                 logs[name] = future.result()
@@ -399,6 +404,14 @@ def block_runs(corner, with_converter=False):
     if errors:
         raise RunError("; ".join(errors))
     return logs
+
+
+def offset_of(log):
+    """The systematic offset of the comparator_offset search, in volts."""
+    offset = printed_figure(log, "offset_mv") * 1e-3
+    if abs(offset) > 0.05:
+        raise RunError(f"comparator offset {offset * 1e3:.3f} mV is outside the search range")
+    return offset
 
 
 def cpu_summary(folder):
@@ -420,14 +433,13 @@ def gather_parameters(corner, logs):
     except ValueError as error:
         raise RunError(str(error)) from None
 
-    offset = printed_figure(logs["comparator_offset"], "offset_mv") * 1e-3
+    offset = offset_of(logs["comparator_offset"])
+    centre = logs["delay_sweep"]
     noise = printed_figure(logs["comparator_noise"], "noise_uv") * 1e-6
-    if abs(offset) > 0.05:
-        raise RunError(f"comparator offset {offset * 1e3:.3f} mV is outside the search range")
     points = []
     for overdrive in OVERDRIVES_MV:
         path = folder / f"comparator_delay_{overdrive:g}mv" / "comparator_delay.txt"
-        points += delay_points(path, overdrive * 1e-3, offset, corner.vdd)
+        points += delay_points(path, overdrive * 1e-3, offset, corner.vdd, centre)
     delays = delay_envelope(points)
     if not 0 < noise < 5e-3:
         raise RunError(f"comparator noise {noise * 1e6:.1f} uV is not plausible")

@@ -1,0 +1,11 @@
+# datasheet: electrical table and curves from the last sign-off run
+
+DATASHEET_RUN ?= build/signoff/urbolt
+SINE_CORNER ?= slow_cold
+SINE_CODES ?= build/sine/codes_$(SINE_CORNER)_1024.txt
+
+.PHONY: datasheet
+
+datasheet: python-packages layout-png
+	python3 -m urbolt.datasheet --run $(DATASHEET_RUN) table doc/datasheet.md
+	python3 -m urbolt.datasheet --run $(DATASHEET_RUN) curves --sine $(SINE_CODES) --sine-corner $(SINE_CORNER) doc

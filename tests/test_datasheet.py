@@ -1,0 +1,275 @@
+import numpy as np
+import pytest
+
+from urbolt.datasheet import (
+    BEGIN,
+    END,
+    draw_curves,
+    electrical_block,
+    match_status,
+    read_delay_curve,
+    read_log_figure,
+    read_specs,
+    read_status,
+    read_values,
+    splice,
+    summary,
+    worst_corner,
+)
+from urbolt.frontend import write_curve
+
+LIMITS = """
+kind = "models"
+
+[[spec]]
+name = "delay"
+figure = "comparator_delay.delay_ns"
+max = 4
+unit = "ns"
+about = "clock edge to latched decision"
+
+[[spec]]
+name = "tail"
+figure = "preamp.tail_ua"
+min = 54
+max = 66
+unit = "uA"
+about = "tail current"
+at = {temp = [-40, 27, 125]}
+
+[[spec]]
+name = "power"
+figure = "power.power_mw"
+max = 0.55
+unit = "mW"
+about = "power"
+corners = ["tt"]
+"""
+
+PROJECT = """
+include = "limits.toml"
+
+[[spec]]
+name = "offset"
+figure = "comparator_offset.offset_mv"
+max = 4
+unit = "mV"
+about = "offset sigma"
+samples = 30
+statistic = "sigma"
+corners = ["tt"]
+"""
+
+VALUES = """row,where,value,unit,netlist
+delay,tt,1.5,ns,schematic
+delay,slow_cold,3.5,ns,schematic
+delay,fast_hot,1.2,ns,schematic
+tail,tt temp=-40,56.0,uA,schematic
+tail,tt temp=27,57.0,uA,schematic
+tail,tt temp=125,58.0,uA,schematic
+offset,"tt, sigma of 30 samples",2.9,mV,schematic
+"""
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| clock edge to latched decision | at most 4 | 3.5 | ns | slow_cold | 1.2 | 3.5 | met on the schematic |
+| tail current | at least 54, at most 66 | 56 | uA | tt temp=-40 | 56 | 58 | met on the schematic |
+| power | at most 0.55 |  | mW |  |  |  | not measured |
+| offset sigma | at most 4 | 2.9 | mV | tt | 2.9 | 2.9 | missed on the schematic |
+"""
+
+
+@pytest.fixture
+def run(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "urbolt.toml").write_text(PROJECT)
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(VALUES)
+    (spec / "table.md").write_text(TABLE)
+    corner = spec / "converter" / "tt"
+    corner.mkdir(parents=True)
+    (corner / "post.log").write_text("code_0 = 44\ngain_error_pct = 4.5\n")
+    return tmp_path
+
+
+def table_row(lines, parameter):
+    rows = [line for line in lines if line.startswith(f"| {parameter} |")]
+    assert len(rows) == 1
+    return [cell.strip() for cell in rows[0].strip("|").split("|")]
+
+
+def test_specs_follow_the_include_first(run):
+    names = [spec["name"] for spec in read_specs("urbolt.toml", run)]
+    assert names == ["delay", "tail", "power", "offset"]
+
+
+def test_block_gives_min_typ_max_and_not_measured(run):
+    lines = electrical_block("urbolt.toml", run / "run", run)
+    assert table_row(lines, "clock edge to latched decision")[2:5] == ["1.2", "1.5", "3.5"]
+    tail = table_row(lines, "tail current")
+    assert tail[1] == "tt (slow_cold, fast_hot not measured), at -40, 27, 125 C"
+    assert tail[2:5] == ["56", "57", "58"]
+    assert table_row(lines, "power")[2:5] == ["", "", ""]
+    assert table_row(lines, "power")[7] == "not measured"
+    assert table_row(lines, "offset sigma")[2:5] == ["", "2.9", ""]
+    assert table_row(lines, "offset sigma")[7] == "missed"
+    assert table_row(lines, "converter gain error against 2 VREF full scale")[3] == "4.5"
+    assert "extracted" in table_row(lines, "clock edge to latched decision")[8]
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", 2.0), ("slow_cold", 1.0), ("fast_hot", 3.0)],
+    [("fast_hot", 1.0), ("tt", 2.0), ("slow_cold", 3.0)],
+])
+def test_summary_takes_typ_at_tt_in_either_order(entries):
+    _, low, typ, high = summary(entries, ["tt", "slow_cold", "fast_hot"])
+    assert (low, typ, high) == (1.0, 2.0, 3.0)
+
+
+def test_single_figure_away_from_tt_is_no_typ():
+    conditions, low, typ, high = summary([("slow_cold", 2.0)], ["tt", "slow_cold", "fast_hot"])
+    assert (low, typ, high) == (2.0, None, 2.0)
+    assert "tt, fast_hot not measured" in conditions
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such values file"):
+        read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value\ndelay,tt,1.5\n", "header"),
+    (VALUES.replace("1.5,ns", "fast,ns"), "not a number"),
+    (VALUES.replace("1.5,ns", "nan,ns"), "not finite"),
+    (VALUES + "delay,tt\n", "fields"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_values(path)
+
+
+def test_status_out_of_order_fails(run):
+    specs = read_specs("urbolt.toml", run)
+    table = read_status(run / "run" / "spec" / "table.md")
+    with pytest.raises(ValueError, match="is not the row"):
+        match_status(specs, [table[1], table[0]] + table[2:])
+    with pytest.raises(ValueError, match="rows"):
+        match_status(specs, table[:-1])
+
+
+def test_garbled_status_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE.replace("| Status |", "| Verdict |"))
+    with pytest.raises(ValueError, match="not a spec table"):
+        read_status(path)
+
+
+def test_unknown_row_in_values_fails(run):
+    with (run / "run" / "spec" / "values.csv").open("a") as stream:
+        stream.write("sndr,tt,58,dB,schematic\n")
+    with pytest.raises(ValueError, match="sndr"):
+        electrical_block("urbolt.toml", run / "run", run)
+
+
+def test_log_figure_read_and_garbled(tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis\npole_mhz = 108.1\n")
+    assert read_log_figure(tmp_path, "pole_mhz") == 108.1
+    assert read_log_figure(tmp_path, "gain") is None
+    (tmp_path / "post.log").write_text("pole_mhz = 99\n")
+    with pytest.raises(ValueError, match="2 values"):
+        read_log_figure(tmp_path, "pole_mhz")
+    (tmp_path / "post.log").write_text("pole_mhz = fast\n")
+    with pytest.raises(ValueError, match="not a number"):
+        read_log_figure(tmp_path, "pole_mhz")
+
+
+def test_splice_replaces_between_markers():
+    text = f"head\n{BEGIN}\nold\n{END}\ntail\n"
+    assert splice(text, ["new"]) == f"head\n{BEGIN}\nnew\n{END}\ntail\n"
+    with pytest.raises(ValueError, match="exactly one"):
+        splice("head\n", ["new"])
+    with pytest.raises(ValueError, match="before"):
+        splice(f"{END}\n{BEGIN}\n", ["new"])
+
+
+@pytest.mark.parametrize("order", [("tt", "slow_cold"), ("slow_cold", "tt")])
+def test_worst_corner_is_the_lowest_sndr(order):
+    values = {"sndr": [(order[0], 57.0, "dB"), (order[1], 59.0, "dB"), ("fast_hot", 58.0, "dB")]}
+    assert worst_corner(values) == order[0]
+
+
+def test_worst_corner_without_model_fails():
+    with pytest.raises(ValueError, match="no sndr"):
+        worst_corner({"codes": [("tt", 0.4, "LSB")]})
+
+
+def test_delay_curve_known_answer(tmp_path):
+    path = tmp_path / "delay_overdrive.txt"
+    path.write_text("overdrive_mv delay_ns\n0.1 2.6\n1 2.0\n10 1.5\n100 1.1\n")
+    curve = read_delay_curve(path)
+    assert curve[:, 0].tolist() == [0.1, 1, 10, 100]
+    assert curve[1, 1] == 2.0
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no delay curve"),
+    ("delay_ns overdrive_mv\n0.1 2.6\n1 2.0\n10 1.5\n100 1.1\n", "header"),
+    ("overdrive_mv delay_ns\n0.1 2.6\n1 2.0\n10 1.5\n", "4 or more rows"),
+    ("overdrive_mv delay_ns\n0.1 2.6\n1 two\n10 1.5\n100 1.1\n", "not a number"),
+    ("overdrive_mv delay_ns\n0 2.6\n1 2.0\n10 1.5\n100 1.1\n", "positive"),
+    ("overdrive_mv delay_ns\n10 2.6\n1 2.0\n100 1.5\n1000 1.1\n", "do not rise"),
+])
+def test_bad_delay_curve_fails(tmp_path, text, message):
+    path = tmp_path / "delay_overdrive.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_delay_curve(path)
+
+
+def sine_codes(path, noise):
+    phase = 2 * np.pi * 503 * np.arange(1024) / 1024 + 0.3
+    codes = np.round(511.5 + 470 * np.sin(phase) + noise * np.random.default_rng(1).standard_normal(1024))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"{int(code)}\n" for code in codes))
+
+
+def curve_run(run):
+    spec = run / "run" / "spec"
+    with (spec / "values.csv").open("a") as stream:
+        stream.write("sndr,tt,58,dB,schematic\nsndr,slow_cold,56.5,dB,schematic\nsndr,fast_hot,57,dB,schematic\n")
+    (run / "limits.toml").write_text(LIMITS + '\n[[spec]]\nname = "front_end_transfer"\n'
+                                     'figure = "front_end.transfer_error_lsb"\nmax = 0.25\n')
+    sine_codes(spec / "model" / "slow_cold" / "model_codes.txt", 1.0)
+    sine_codes(run / "sine.txt", 0.3)
+    vid = np.linspace(-0.9, 0.9, 37)
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        (spec / "model" / corner).mkdir(parents=True, exist_ok=True)
+        (spec / "model" / corner / "delay_overdrive.txt").write_text(
+            "overdrive_mv delay_ns\n0.1 2.6\n1 2.0\n10 1.5\n100 1.1\n")
+        (spec / "front_end" / corner).mkdir(parents=True)
+        write_curve(spec / "front_end" / corner / "front_end_residual.txt",
+                    np.column_stack([vid, vid, 0.3 * np.sin(3 * vid)]))
+    return spec
+
+
+def test_curves_drawn_small(run, tmp_path):
+    curve_run(run)
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    draw_curves("urbolt.toml", run / "run", run / "sine.txt", "slow_cold", doc, run)
+    for name in ("datasheet_spectrum.png", "datasheet_delay.png", "datasheet_residual.png"):
+        assert 0 < (doc / name).stat().st_size < 60_000
+
+
+def test_curves_fail_on_a_missing_model_corner(run, tmp_path):
+    spec = curve_run(run)
+    (spec / "model" / "slow_cold" / "model_codes.txt").unlink()
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    with pytest.raises(ValueError, match="model_codes"):
+        draw_curves("urbolt.toml", run / "run", run / "sine.txt", "slow_cold", doc, run)
+    assert list(doc.iterdir()) == []

@@ -2,6 +2,8 @@
 
 Urbolt is a 10-bit, 1 MS/s differential successive-approximation converter macro on SKY130 for sensor-interface channels. The input is sampled on the top plates of two binary MIM capacitor arrays of about 8 pF each, and the same arrays subtract the DAC estimate by switching their bottom plates between VREF and VSS in the conventional complementary sequence, which holds the top-plate common mode at 0.9 V. A static preamplifier ahead of a StrongARM latch makes each decision, a NAND SR latch holds it, and a SystemVerilog register on sky130_fd_sc_hd runs the 16-cycle frame. The preamplifier is sized by gm/ID from our own sweep of the kit's devices.
 
+The datasheet for users of the macro, with its pins, frame timing, electrical table and curves, is [doc/datasheet.md](doc/datasheet.md).
+
 ```
  VINP --1k--+--[ TG sampler ]--+ topp --------------------+
             |                  |                          |
@@ -17,7 +19,7 @@ Urbolt is a 10-bit, 1 MS/s differential successive-approximation converter macro
 
 ## Results
 
-The comparator (preamp, StrongARM and SR latch) is drawn by `layout/sar_comparator.py` and extracted, and every converter bench simulates its extraction. The sampler, arrays, drivers and bias are schematics with estimated wire loads. The figures below come from one `signoff run signoff/urbolt.toml` on this tree, except the schematic columns, which come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER --schematic`, and the sine, which comes from `make sine`.
+The comparator (preamp, StrongARM and SR latch) is drawn by `layout/sar_comparator.py` and extracted, and every converter bench simulates its extraction. The sampler, arrays, drivers and bias are schematics with estimated wire loads. The figures below come from one `signoff run signoff/urbolt.toml` on this tree, except the schematic columns, which come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER --schematic`, the power, which comes from `signoff sim signoff/urbolt.toml power --corner tt`, and the sine, which comes from `make sine`. Rows whose benches have not run yet are left empty.
 
 | figure | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -32,16 +34,21 @@ The comparator (preamp, StrongARM and SR latch) is drawn by `layout/sar_comparat
 | comparator offset sigma | at most 4 mV | 2.87 | | | `comparator_offset`, 30 samples, extracted comparator with the kit's mismatch |
 | kickback at the top plates, schematic | | 42.6 | 20.8 | 62.9 | `kickback --schematic` (uV) |
 | kickback at the top plates, extracted (uV) | at most 500 uV | 44.9 | 30.2 | 55.2 | `kickback`, extracted |
-| power at 1 MS/s | at most 0.55 mW | 0.218 | | | `power`, register in the kit's cells |
+| power at 1 MS/s | at most 0.55 mW | 0.186 | | | `power`, register in the kit's cells written by Yosys `write_spice`, extracted comparator |
 | front-end transfer at balance | at most 0.25 LSB (project) | 0.33 | 0.34 | 0.43 | `front_end`, extracted comparator |
 | sampler tracking HD3 at 491 kHz | at most -66 dBc (project) | -88.8 | -67.8 | -93.7 | `sampler`, schematic |
 | sampler hold feedthrough | at most 0.05 % (project) | 0.0002 | 0.0021 | 0.0025 | `sampler`, schematic |
+| sampler injection gain | at most 1.5 % (project) | 0.48 | 0.29 | 0.49 | `sampler`, schematic |
+| DAC driver settling time constant (ns) | at most 3.4 ns (project) | 1.51 | 2.45 | 1.09 | `dac_driver`, schematic |
 | preamp gain | at least 2.7 V/V (project) | 3.01 | 2.85 | 2.99 | `preamp`, schematic |
 | preamp tail current | 54 to 66 uA (project) | 57.1 | 55.7 | 58.1 | `preamp`, schematic, at each corner's temperature (the row also runs -40, 27 and 125 C at every corner) |
 | sine SNDR, 128 frames, no device noise | target 60 dB | 60.28 | 59.27 | 59.33 | `make sine`, transistors with the extracted comparator |
 | sine HD3, 128 frames | | -65.5 | -63.3 | -63.2 | `make sine` (dBc) |
 | sine SNDR, 1024 frames | target 60 dB | | 59.06 | | `make sine FRAMES=1024 SEGMENT=128` |
-| SNDR | at least 56 dB | | | | model not built |
+| SNDR of the model | at least 56 dB | | | | `model`, to be filled when the model bench has run |
+| model against transistor codes | at most 1 LSB | | | | `agreement`, to be filled when the agreement bench has run |
+| register bench failures and unknown outputs after reset | 0 | | | | `logic`, to be filled when the register bench has run |
+| routing violations and setup and hold slack | 0 violations, slack at least 0 | | | | `flow`, to be filled when the register has been through the flow |
 
 The front-end transfer misses its 0.25 LSB target at every corner after three recorded attempts, and the transistor sine misses its 60 dB target by about 0.7 dB at slow_cold and fast_hot, both from the sampling switches' charge at the hold. The 1024-frame sine at slow_cold and the crossing table are in the design notes. Open items are listed in `signoff/pending`, and the design failures, attempts and CPU times of each bench in `doc/design_notes.md`. The review findings and the runs that cover them are in `doc/design_review.rst`.
 
@@ -78,10 +85,12 @@ The latch clock is `comp_clk` = CLK OR NOT decide, high for reset.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, with the parents `sar_comparator` and `sar_analog`; `sar_cdac.sp` is generated by `cells/gen_cdac.py` |
 | `layout/` | the klayout.db script that draws `sar_comparator`, and the script for its picture |
-| `rtl/` | the register and its Yosys script |
+| `rtl/` | the register, its self-checking testbench and reset test, and its Yosys script |
+| `model/` | the real-number model of the analog core and the top that runs it with the register |
+| `flow/` | the register's configuration and constraints for the stock OpenROAD flow on sky130hd |
 | `benches/` | ngspice testbenches, their post-processing scripts and the co-simulation wrapper |
-| `urbolt/` | Python: gm/ID sweep and sizing, waveform readers and measurements, gate netlister |
-| `doc/` | design review, design notes, the gm/ID sizing table and curves, the model page |
+| `urbolt/` | Python: gm/ID sweep and sizing, waveform readers and measurements, the model and register benches, the datasheet's table and curves |
+| `doc/` | datasheet, design review, design notes, the gm/ID sizing table and curves, the model page |
 | `signoff/` | sign-off configurations (`urbolt.toml` for the converter, `comparator.toml` for the drawn comparator), the locked limits and the open list |
 | `sine/`, `crossings/` | configurations for the long transistor sine and the crossing corners, run outside CI |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -111,7 +120,12 @@ Other targets:
 | `make sine CORNER=tt FRAMES=128` | the whole converter on transistors with a coherent 1.8 V pp sine, printing SNDR, SFDR, THD, HD3 and the code range; `SEGMENT=128` splits a longer record into segments that run at once |
 | `make crossings BENCH=preamp` | one bench at every crossing corner of `crossings/urbolt.toml` (`-j2` runs two at once) |
 | `make gmid` | reruns the device sweeps and rewrites the sizing table and curves in `doc/gmid/` |
+| `make model-sine CORNER=tt` | the model with its noise off on the 128-frame record of `make sine`, compared with the transistor codes of that corner |
+| `make model-mismatch` | the `model` bench at tt on five seeded mismatch samples, printing the SNDR of each |
+| `make logic` | the register's self-checking testbench and reset test in Icarus |
+| `make flow` | the register through the stock OpenROAD flow, printing routing violations and the slack at the slow and fast corners |
+| `make datasheet` | writes the electrical table of `doc/datasheet.md` and its curves from the last `signoff run signoff/urbolt.toml`, the model's runs in it and the 1024-frame transistor sine |
 
 ## Tools
 
-The project needs ngspice 45 with the Icarus co-simulation bridge, Icarus Verilog, Yosys, KLayout with its Python module (`PYTHON_EXE`), Magic and Netgen, Python 3 with the packages of `requirements.txt`, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off tool that judges the specification's rows and the drawn comparator. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Python packages, builds the register and the comparator layout, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints the open list.
+The project needs ngspice 45 with the Icarus co-simulation bridge, Icarus Verilog, Yosys, KLayout with its Python module (`PYTHON_EXE`), Magic and Netgen, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with the packages of `requirements.txt`, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off tool that judges the specification's rows and the drawn comparator. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the Python packages, builds the register's co-simulation image and gate netlist and the comparator layout, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints the open list.

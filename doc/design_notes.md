@@ -230,11 +230,13 @@ The `agreement` bench converts the eight DC inputs of the converter bench on the
 ### Delay below the table
 The two lowest points of the delay table at tt are a falling and a rising decision 0.02 mV apart (1.55 and 1.42 ns), and the line through them fell 4 ns for each factor of e in the overdrive. Extended below the table, it left decisions under 0.3 uV unresolved, one of them in the 1024 frames at tt. The model now extends the table along the line through its end points, 0.11 ns for each factor of e at tt, and the tt SNDR moved from 59.98 to 59.97 dB. The slow_cold and fast_hot codes did not change.
 
+Those uneven points came from sweeping the overdrive about zero. The offset (-0.46 mV at tt) took the 0.1 mV run's falling decision away and moved the others to 0.54, 0.56 and 1.46 mV, so the smallest overdrive measured was 0.54 mV and the table stepped between pairs of points. The sweep now waits for the offset search and is centred on the offset it found, so both edges are timed at 0.1, 1, 10 and 100 mV past it (1.71, 1.50, 1.31 and 1.16 ns at tt). The tt SNDR read 59.97 dB again.
+
 ### Hold timing in the model's testbench
 The model's top first updated the sine on the same 0.5 ns grid as the clock edges, so a hold could read the input either side of an update. Its inputs now move a quarter step after the edges, and the tracking and the input both step every 1 ns, which is within a microvolt of the sine at 491 kHz and halves the run time.
 
 ### Planted fault
-The fault `fault-dac-msb-to-bit8` puts the MSB group of both arrays on the bit 8 driver. On a patched copy at tt, the carries read bit 9 at 0.0032 and bit 8 at 0.718 of VREF on the P plate (0.474 and 0.237 clean). The `model` bench then stops before the model runs, because the `front_end` deck ends its run when its bit 9 step gives an attenuation of 2.2e-6, so the `sndr` row is left without a value rather than below its limit. With that check in the deck taken out of the patched copy as well, the bench runs through and reads 12.2 dB at tt (SFDR 19.0 dB). The `front_end` post script makes the same attenuation check on its own.
+The fault `fault-dac-msb-to-bit8` puts the MSB group of both arrays on the bit 8 driver. On a patched copy at tt, the carries read bit 9 at 0.0032 and bit 8 at 0.718 of VREF on the P plate (0.474 and 0.237 clean). The `model` bench first stopped before the model ran, because the `front_end` deck ended its run when its bit 9 step gave an attenuation of 2.2e-6, so the `sndr` row was left without a value rather than below its limit. The deck now goes on with any attenuation and clamps the codes it sets, and its post script still fails the `front_end` bench on an implausible attenuation. The `model` bench then runs through on the patched copy and reads 12.2 dB at tt (SFDR 19.0 dB), and the fault is caught at every corner in `signoff run`.
 
 ### Mismatch
 `make model-mismatch` runs the `model` bench at tt on five seeded samples, in which every block run draws its own MIM units and devices, and on the nominal devices. It is reported and not gated. These runs were made before the delay table was extended along its end points, which moved the nominal figure by 0.01 dB.

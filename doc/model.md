@@ -30,7 +30,7 @@ The drivers do not invert, so a control at 1 puts its bottom plates at VREF. At 
 
     e = d - Vos + sigma n
 
-where `Vos` is the comparator's systematic offset, `sigma` its noise and `n` a seeded unit Gaussian draw. The decision is `e > 0`, and it reaches `comp` after the delay at overdrive `|e|`, interpolated in the log of the overdrive. Below the smallest measured overdrive the delay is extended in log(overdrive), as a regenerative latch behaves, along the line through the table's end points (the two edges of the latch make neighbouring points too uneven to extend), and above the largest it is held. A delay of 31.25 ns or more (the low half of the clock) leaves the decision unresolved, and `comp` keeps its last value, as the SR latch does.
+where `Vos` is the comparator's systematic offset, `sigma` its noise and `n` a seeded unit Gaussian draw. The decision is `e > 0`, and it reaches `comp` after the delay at overdrive `|e|`, interpolated in the log of the overdrive. Below the smallest measured overdrive the delay is extended in log(overdrive), as a regenerative latch behaves, along the line through the table's end points, and above the largest it is held. A delay of 31.25 ns or more (the low half of the clock) leaves the decision unresolved, and `comp` keeps its last value, as the SR latch does.
 
 Gain error is not a parameter. It follows from `g` and the weights, and the `model` bench reports it.
 
@@ -57,7 +57,7 @@ The DAC weights come from carries rather than from single steps. `benches/dac_we
 
 The front end's held difference is taken from the `front_end` holds with the model's own weights. It is the plate difference at balance less what the measured weights put on the plates for the state the DAC is in. The `front_end` post script scales an ideal binary DAC by the attenuation of a bit 9 step instead, and using its `seen_v` with the measured weights would count the attenuation twice. The fitted line of this held difference is the held transfer, and the departure from it is `r(x)`, at most 0.61 mV at tt.
 
-The delay deck sees +overdrive in one decision and -overdrive in the other, each after 50 mV of the other sign. The comparator's own offset adds to one and takes from the other, so each decision is tabulated at its overdrive past the offset. Where the offset is larger than the input, that decision keeps the sign of the one before it and has no edge, and it is left out. The two edges differ, so the table takes at each overdrive the slowest delay measured there or at any larger overdrive.
+The delay deck is run once the offset search has finished, centred on the offset it found, so one decision sees the offset plus the overdrive and the other the offset less it, each after 50 mV of the other sign. Each decision is tabulated at its overdrive past the offset, which is the requested one to within the search's resolution. Where an input does not clear the offset, that decision keeps the sign of the one before it and has no edge, and it is left out. The two edges differ, so the table takes at each overdrive the slowest delay measured there or at any larger overdrive.
 
 In a mismatch sample every block run draws its own devices and MIM units, so the weights, the held curve, the offset and the delays are the sample's. The noise deck is the exception. It times a copy of the latch on a 1 mV input, which a drawn offset can overturn, so its estimate is made with nominal matching.
 
