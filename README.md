@@ -19,7 +19,7 @@ The datasheet for users of the macro, with its pins, frame timing, electrical ta
 
 ## Results
 
-The comparator (preamp, StrongARM and SR latch) is drawn by `layout/sar_comparator.py` and extracted, and every converter bench simulates its extraction. The sampler, arrays, drivers and bias are schematics with estimated wire loads. The figures below come from one `signoff run signoff/urbolt.toml` on this tree, except the schematic columns, which come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER --schematic`, the power, which comes from `signoff sim signoff/urbolt.toml power --corner tt`, and the sine, which comes from `make sine`. Rows whose benches have not run yet are left empty.
+The comparator (preamp, StrongARM and SR latch) is drawn by `layout/sar_comparator.py` and extracted, and every converter bench simulates its extraction. The sampler, arrays, drivers and bias are schematics with estimated wire loads. The figures below come from one `signoff run signoff/urbolt.toml` on this tree, except the schematic columns, which come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER --schematic`, and the sine, which comes from `make sine`. The same run's full table, with min, typ and max, is in the datasheet.
 
 | figure | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The comparator (preamp, StrongARM and SR latch) is drawn by `layout/sar_comparat
 | comparator offset sigma | at most 4 mV | 2.87 | | | `comparator_offset`, 30 samples, extracted comparator with the kit's mismatch |
 | kickback at the top plates, schematic | | 42.6 | 20.8 | 62.9 | `kickback --schematic` (uV) |
 | kickback at the top plates, extracted (uV) | at most 500 uV | 44.9 | 30.2 | 55.2 | `kickback`, extracted |
-| power at 1 MS/s | at most 0.55 mW | 0.186 | | | `power`, register in the kit's cells written by Yosys `write_spice`, extracted comparator |
+| power at 1 MS/s | at most 0.55 mW | 0.186 | | | `power`, extracted comparator, register in the kit's cells written by Yosys `write_spice` |
 | front-end transfer at balance | at most 0.25 LSB (project) | 0.33 | 0.34 | 0.43 | `front_end`, extracted comparator |
 | sampler tracking HD3 at 491 kHz | at most -66 dBc (project) | -88.8 | -67.8 | -93.7 | `sampler`, schematic |
 | sampler hold feedthrough | at most 0.05 % (project) | 0.0002 | 0.0021 | 0.0025 | `sampler`, schematic |
@@ -45,10 +45,14 @@ The comparator (preamp, StrongARM and SR latch) is drawn by `layout/sar_comparat
 | sine SNDR, 128 frames, no device noise | target 60 dB | 60.28 | 59.27 | 59.33 | `make sine`, transistors with the extracted comparator |
 | sine HD3, 128 frames | | -65.5 | -63.3 | -63.2 | `make sine` (dBc) |
 | sine SNDR, 1024 frames | target 60 dB | | 59.06 | | `make sine FRAMES=1024 SEGMENT=128` |
-| SNDR of the model | at least 56 dB | | | | `model`, to be filled when the model bench has run |
-| model against transistor codes | at most 1 LSB | | | | `agreement`, to be filled when the agreement bench has run |
-| register bench failures and unknown outputs after reset | 0 | | | | `logic`, to be filled when the register bench has run |
-| routing violations and setup and hold slack | 0 violations, slack at least 0 | | | | `flow`, to be filled when the register has been through the flow |
+| SNDR of the model, 1024 frames with comparator noise | at least 56 dB | 59.97 | 59.20 | 59.09 | `model`, parameters from block runs with the extracted comparator |
+| ENOB of the model | | 9.67 | 9.54 | 9.52 | `model` |
+| model SNDR less transistor SNDR, 128 frames, no noise | aim within 1.5 dB | +0.17 | +0.11 | +0.50 | `make model-sine` against `make sine` |
+| model against transistor codes at the eight inputs | at most 1 LSB | 0 | 0 | 0 | `agreement`, extracted comparator |
+| register bench failures, unknown outputs after reset | 0 | 0, 0 | | | `logic`, RTL in Icarus around the model |
+| register routing violations, derate | 0, at least 5 % | 0, 5 % | | | `flow`, stock OpenROAD flow on sky130hd |
+| register setup / hold slack, slow corner (ns) | at least 0 | 1.71 / 0.88 | | | `flow`, ss_n40C_1v60, routed |
+| register setup / hold slack, fast corner (ns) | at least 0 | 3.83 / 0.098 | | | `flow`, ff_n40C_1v95, routed |
 
 The front-end transfer misses its 0.25 LSB target at every corner after three recorded attempts, and the transistor sine misses its 60 dB target by about 0.7 dB at slow_cold and fast_hot, both from the sampling switches' charge at the hold. The 1024-frame sine at slow_cold and the crossing table are in the design notes. Open items are listed in `signoff/pending`, and the design failures, attempts and CPU times of each bench in `doc/design_notes.md`. The review findings and the runs that cover them are in `doc/design_review.rst`.
 

@@ -206,7 +206,7 @@ The front end's held difference is recomputed from the `front_end` holds with th
 | slow_cold | 59.38 | 59.27 | +0.11 | -63.9 | -63.3 | 3.17 % | 3.15 % |
 | fast_hot | 59.83 | 59.33 | +0.50 | -64.5 | -63.2 | 5.65 % | 5.64 % |
 
-The model reads up to 0.5 dB high, within the aim at every corner, and its codes span the same range as the transistors' to one code. A 128-frame record reads SNDR to about 0.5 dB, so the gap at fast_hot is within the record's own spread. Moving the model's input updates off the clock edges and stepping it every 1 ns (see below) moved its 128-frame tt figure from 59.64 to 60.45 dB and its 1024-frame figure by only 0.01 dB.
+The three runs were repeated after the delay sweep was centred on the offset (below) and gave the same figures. The model reads up to 0.5 dB high, within the aim at every corner, and its codes span the same range as the transistors' to one code. A 128-frame record reads SNDR to about 0.5 dB, so the gap at fast_hot is within the record's own spread. Moving the model's input updates off the clock edges and stepping it every 1 ns (see below) moved its 128-frame tt figure from 59.64 to 60.45 dB and its 1024-frame figure by only 0.01 dB.
 
 ### Model and agreement benches
 `signoff sim signoff/urbolt.toml model --corner ...`, 1024 frames at 503 cycles, noise on with seed 1:
