@@ -49,7 +49,7 @@ We kept the pair at 20 um^2 rather than cutting its area, which the sine had sho
 The first release delay let the tail go 2.6 to 3.3 ns after `sample` fell. The sampler with switched wells opens its gates 1.3 to 2.2 ns after `sample`, because its wells go back to their rails first, so at slow_cold only 0.45 ns was left. The middle stage of the delay is now 8 um long instead of 4 um, which moves the release to 5.4 to 6.7 ns (tail down by 8 ns, first decision at 31 ns). A probe at tt with a 12 um stage read the same front-end figure as the 4 um one (0.352 against 0.356 LSB), so the timing was not costing linearity there, but it would have at slow_cold with any more sampler delay.
 
 ### Well diodes of the sampler
-With their area term set, ngspice 45 draws a current out of the anode of a kit level-3 diode that never reaches the cathode when the anode is not on ground (6.3 uA for the p-well to deep n-well diode at 112 um^2 and 0.9 V, at any temperature). Even a token area needed gmin stepping at every point, and sampled-sine transients stopped with "timestep too small". With zero area the diode has no capacitance. The p-well to deep n-well junction (about 41 fF, to VDD and not on the top plates) is therefore left out of `sar_sampler` and listed. The deep n-well to substrate and n-well to substrate diodes, whose anodes are on ground, are in the netlist.
+With their area term set, ngspice 45 draws a current out of the anode of a kit level-3 diode that never reaches the cathode when the anode is not on ground (6.3 uA for the p-well to deep n-well diode at 112 um^2 and 0.9 V, at any temperature). Even a token area needed gmin stepping at every point, and sampled-sine transients stopped with "timestep too small". With zero area the diode has no capacitance. The p-well to deep n-well junction (about 41 fF, to VDD and not on the top plates) is therefore left out of `sar_sampler` and listed. The deep n-well to substrate and n-well to substrate diodes, whose anodes are on ground, are in the netlist. Two more tries were made later on the sampler bench at tt, with the p-well junction drawn as 12 by 6 um (72 um^2, 36 um of perimeter) and with its area alone. Both stopped with a time step too small (at 172 ns and 135 ns, at the supply's branch). On a two-terminal deck with a 1.4 V/ns ramp on the anode, the current into the cathode differs from the current out of the anode by 1 to 10 %, so the junction still does not conserve charge in ngspice 45.
 
 ### Held figures of the sampler bench
 With the preamp's `sample` pin on the bench's `sample`, the held transfer in the `sampler` bench also carried the pair's gate charge once its tail came back (held HD3 -55 dBc at tt). The sampler bench holds the preamp off with that pin at VDD so that it reads the sampler alone. The pair's share is in `front_end`, which runs the real sequence.
@@ -144,7 +144,7 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 |---|---|
 | converter | 95 to 155 s |
 | converter_mismatch | about 74 s a sample, 5 samples |
-| power | 385 s on the first cut, 740 s now |
+| power | 385 s on the first cut, 740 s with the extracted comparator, 653 s with the Yosys netlist of the register |
 | front_end | 95 s |
 | sampler | 92 to 115 s |
 | comparator_delay | 6 to 10 s |
@@ -154,9 +154,15 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 | dac_driver | 14 to 18 s |
 | preamp | 1.4 s, three temperatures a corner |
 | gate_charge | 2 s |
+| model | 250 to 295 s a corner, its block runs three at a time |
+| agreement | about 360 s a corner, the converter deck included |
+| logic | about 5 s |
+| flow | 200 to 255 s, the flow on two cores |
 | `signoff run signoff/comparator.toml` | 44 s in all (16 s wall), with DRC, LVS, extraction and the fault |
 | `make sine FRAMES=128` | about 1230 s at one corner |
 | `make gmid` | 42 s |
+
+The whole of `.ci/run` on a clean clone with every bench above that has a row took 23.5 minutes wall and 135 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took about 18 minutes for its rows and 4 minutes for its three planted faults.
 
 ## Register bench and flow
 
