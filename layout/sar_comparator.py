@@ -43,10 +43,13 @@ def nm(value):
 
 
 class Channel:
-    """Horizontal metal 2 tracks, one net or several nets with disjoint spans a level."""
+    """Horizontal metal 2 tracks, one net or several nets with disjoint spans a level.
 
-    def __init__(self, name, y, step, levels):
+    A local channel is joined only by the spines that name it."""
+
+    def __init__(self, name, y, step, levels, local=False):
         self.name = name
+        self.local = local
         self.y = {}
         for index, nets in enumerate(levels):
             for net in nets.split():
@@ -62,10 +65,11 @@ class Block:
         self.shapes = defaultdict(db.Region)
         self.nets = defaultdict(lambda: defaultdict(db.Region))
         self.channels = {}
-        self.spines = {}
+        self.spines = defaultdict(list)
         self.spine_ends = defaultdict(list)
         self.labels = []
-        self.well = db.Region()
+        self.wells = defaultdict(db.Region)
+        self.well_group = "preamp"
 
     # primitives
 
@@ -78,8 +82,8 @@ class Block:
     def square(self, layer, x, y, size, net=None):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
-    def channel(self, name, y, step, levels):
-        self.channels[name] = Channel(name, y, step, levels)
+    def channel(self, name, y, step, levels, local=False):
+        self.channels[name] = Channel(name, y, step, levels, local)
 
     def level(self, channel, net):
         if net not in self.channels[channel].y:
@@ -134,7 +138,7 @@ class Block:
         self.box("nsdm" if kind == "n" else "psdm",
                  x - IMPLANT, y - IMPLANT, x + width + IMPLANT, y + w + IMPLANT)
         if kind == "p":
-            self.well.insert(db.Box(nm(x), nm(y), nm(x + width), nm(y + w)))
+            self.wells[self.well_group].insert(db.Box(nm(x), nm(y), nm(x + width), nm(y + w)))
         if lvt:
             self.box("lvtn", x - LVT, y - LVT, x + width + LVT, y + w + LVT)
 
@@ -179,7 +183,7 @@ class Block:
             self.box("psdm", x - IMPLANT, y0 - IMPLANT, x + 0.41 + IMPLANT, y1 + IMPLANT)
         else:
             self.box("nsdm", x - IMPLANT, y0 - IMPLANT, x + 0.41 + IMPLANT, y1 + IMPLANT)
-            self.well.insert(db.Box(nm(x), nm(y0), nm(x + 0.41), nm(y1)))
+            self.wells[self.well_group].insert(db.Box(nm(x), nm(y0), nm(x + 0.41), nm(y1)))
         low, high = self.column(x + 0.205, y0, y1, net, 0.12)
         self.drop(x + 0.205, low, high, net, channel)
         return x + 0.41
@@ -196,14 +200,19 @@ class Block:
 
     # wiring
 
-    def spine(self, net, x):
-        self.spines[net] = x
+    def spine(self, net, x, channels=None):
+        """A metal 3 spine of net at x, joining its tracks in the channels named (all by default)."""
+        self.spines[net].append((x, None if channels is None else set(channels)))
+
+    def spine_x(self, net):
+        return self.spines[net][0][0]
 
     def reach(self, channel, net, x):
         """Carry a track on to x with no pin there."""
         self.channels[channel].xs[net].append(x)
 
     def spine_end(self, net, y):
+        """Carry the net's first spine on to y."""
         self.spine_ends[net].append(y)
 
     def label(self, net, layer, x, y):
@@ -215,9 +224,10 @@ class Block:
         for channel in self.channels.values():
             for net, xs in channel.xs.items():
                 y = channel.y[net]
-                if net in self.spines:
-                    xs = xs + [self.spines[net]]
-                    rows[net].append(y)
+                for index, (x, names) in enumerate(self.spines.get(net, [])):
+                    if (names is None and not channel.local) or (names is not None and channel.name in names):
+                        xs = xs + [x]
+                        rows[net, index].append(y)
                 self.box("met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2, net)
         channels_of = defaultdict(set)
         for channel in self.channels.values():
@@ -226,11 +236,14 @@ class Block:
         for net, names in channels_of.items():
             if len(names) > 1 and net not in self.spines:
                 raise ValueError(f"{net} is on channels {sorted(names)} without a spine")
-        for net, x in self.spines.items():
-            ys = rows[net] + self.spine_ends[net]
-            self.box("met3", x - SPINE / 2, min(ys) - 0.2, x + SPINE / 2, max(ys) + 0.2, net)
-            for y in set(rows[net]):
-                self.square("via2", x, y, 0.2)
+        for net, spines in self.spines.items():
+            for index, (x, _) in enumerate(spines):
+                ys = rows[net, index] + (self.spine_ends[net] if index == 0 else [])
+                if not ys:
+                    raise ValueError(f"the spine of {net} at {x:.2f} joins no track")
+                self.box("met3", x - SPINE / 2, min(ys) - 0.2, x + SPINE / 2, max(ys) + 0.2, net)
+                for y in set(rows[net, index]):
+                    self.square("via2", x, y, 0.2)
 
     # output
 
@@ -263,8 +276,9 @@ class Block:
                 break
             npc = boxes.merged()
         self.shapes["npc"] = npc
-        # one well over every p-channel device and n-tap
-        self.shapes["nwell"].insert(self.well.bbox().enlarged(nm(WELL), nm(WELL)))
+        # one well a group over its p-channel devices and n-taps
+        for well in self.wells.values():
+            self.shapes["nwell"].insert(well.bbox().enlarged(nm(WELL), nm(WELL)))
         for layer, region in self.shapes.items():
             region = region.merged()
             if layer in close:
@@ -315,48 +329,15 @@ def draw():
 
     # routing channels, levels listed from the devices outward
     block.channel("pair_low", -0.7, -PITCH, ["outp", "tail", "outn"])
-    # The latch's differential nets sit at mirrored places or on levels whose
-    # neighbours are the same for both sides, and the preamp outputs run with
-    # empty levels beside them, so the wiring adds no offset.
-    block.channel("gates_n", y_nmos - 0.7, -PITCH, [
-        "sample clk outp_sa setn",
-        "sample_b clkb clkd qn",
-        "sample_d outn_sa",
-        "q",
-        "resetn",
-    ])
-    block.channel("drains_n", band_n, PITCH, [
-        "vss",
-        "sample_b clkb resetn setn q",
-        "sample_d clkd dinp dinn qn",
-        "pull outn_sa outp_sa",
-    ])
+    # The preamp outputs run with empty levels beside them, and over the latch's pair with
+    # its clkd between them, so the wiring adds no offset.
+    block.channel("gates_n", y_nmos - 0.7, -PITCH, ["sample", "sample_b", "sample_d"])
+    block.channel("drains_n", band_n, PITCH, ["vss", "sample_b", "sample_d", "pull"])
     block.channel("drains_p", band_p, PITCH, [
-        "vdd",
-        "tail sa_tail q",
-        "outp clkb qn",
-        "outn clkd",
-        "sample_b",
-        "dinp",
-        "",
-        "dinn",
-        "sample_d",
-        "pull",
-        "",
-        "outn_sa outp_sa",
-        "resetn setn",
+        "vdd", "tail", "outp", "outn", "sample_b", "", "", "", "sample_d", "pull",
     ])
     block.channel("gates_p", y_pmos + 0.7, PITCH, [
-        "outn_sa q",
-        "outp qn",
-        "outn",
-        "outp_sa setn",
-        "",
-        "",
-        "pull clk",
-        "sample clkb",
-        "sample_b clkd",
-        "sample_d resetn",
+        "", "outp", "clkd", "outn", "", "", "pull", "sample", "sample_b", "sample_d",
     ])
 
     # preamp pair with its input spines on the left
@@ -418,55 +399,7 @@ def draw():
     ])
     x = spines(x, ["sample", "sample_b", "sample_d", "pull"])
 
-    # latch clock buffers and tail
-    x = row_pair(x, [
-        (0.42, 0.15, ["clkb", "vss"], ["clk"]),
-        (2, 0.15, ["clkd", "vss"], ["clkb"]),
-    ], [
-        (1, 0.15, ["clkb", "vdd"], ["clk"]),
-        (4, 0.15, ["clkd", "vdd"], ["clkb"]),
-        (16, 0.35, ["sa_tail", "vdd"], ["clkd"], "lvt"),
-    ])
-    x = spines(x, ["clk", "clkb", "clkd"])
-    x = taps(x)
-
-    # latch core, mirror image about its centre with the two sides exchanged
-    x = spines(x, ["resetn", "outn_sa", "dinp"])
-    x = row_pair(x, [
-        (0.42, 0.15, ["resetn", "vss"], ["outn_sa"]),
-        (0.6, 0.15, ["dinp", "vss", "outn_sa"], ["clkd", "clkd"]),
-        (1, 0.15, ["outn_sa", "vss", "outp_sa"], ["outp_sa", "outn_sa"]),
-        (0.6, 0.15, ["outp_sa", "vss", "dinn"], ["clkd", "clkd"]),
-        (0.42, 0.15, ["vss", "setn"], ["outp_sa"]),
-    ], [
-        (2, 0.15, ["resetn", "vdd"], ["outn_sa"]),
-        (2, 0.15, ["dinp", "outn_sa"], ["outp_sa"]),
-        (12, 0.35, ["dinp", "sa_tail", "dinn"], ["outp", "outn"], "lvt"),
-        (12, 0.35, ["dinp", "sa_tail", "dinn"], ["outp", "outn"], "lvt"),
-        (2, 0.15, ["outp_sa", "dinn"], ["outn_sa"]),
-        (2, 0.15, ["vdd", "setn"], ["outp_sa"]),
-    ])
-    x = spines(x, ["dinn", "outp_sa", "setn"])
-
-    # Tracks that cross the spines on the left cross those on the right as well.
-    for channel, net in (("gates_n", "clkd"), ("drains_p", "sa_tail"), ("gates_p", "outp"), ("gates_p", "outn")):
-        block.reach(channel, net, block.spines["setn"])
-
-    # dinn's strips run on past the empty level, which balances the longer strips of dinp
-    drains_p = block.channels["drains_p"]
-    for x_strip in drains_p.xs["dinn"]:
-        block.box("met1", x_strip - 0.13, (drains_p.y["dinp"] + drains_p.y["dinn"]) / 2 - 0.16, x_strip + 0.13, drains_p.y["dinn"], "dinn")
-
-    # SR latch, each NAND's n-channel pair in series on one diffusion
-    x = row_pair(x, [
-        (1, 0.15, ["q", None, "vss"], ["setn", "qn"]),
-        (1, 0.15, ["qn", None, "vss"], ["resetn", "q"]),
-    ], [
-        (1, 0.15, ["vdd", "q", "vdd"], ["setn", "qn"]),
-        (1, 0.15, ["vdd", "qn", "vdd"], ["resetn", "q"]),
-    ])
-    x = spines(x, ["q", "qn"])
-    x = taps(x)
+    draw_latch(block, x, y_pmos)
 
     # band-limit capacitors over the routing, on a shared vss plate
     plate = 36.8
@@ -475,15 +408,15 @@ def draw():
     block.mim(11.4, plate + 0.3, 9.9, "outp")
     for net in ("outn", "outp"):
         block.spine_end(net, 31.2)
-        block.square("via3", block.spines[net], 31.2, 0.2)
-    x_outn, x_outp = block.spines["outn"], block.spines["outp"]
+        block.square("via3", block.spine_x(net), 31.2, 0.2)
+    x_outn, x_outp = block.spine_x("outn"), block.spine_x("outp")
     block.box("met4", x_outp - 0.2, 31.0, x_outp + 0.2, plate + 0.6, "outp")
     block.box("met4", x_outn - 0.2, 31.0, x_outn + 0.2, 33.4, "outn")
     block.box("met4", 9.8, 33.0, x_outn + 0.2, 33.4, "outn")
     block.box("met4", 9.8, 33.0, 10.2, plate + 0.6, "outn")
 
     # plate to the vss spine through metal 2 above the channels
-    x_vss = block.spines["vss"]
+    x_vss = block.spine_x("vss")
     block.spine_end("vss", 34.4)
     block.square("via2", x_vss, 34.4, 0.2)
     block.box("met2", x_vss - 0.16, 34.2, x_vss + 0.76, 34.6, "vss")
@@ -491,15 +424,155 @@ def draw():
     block.square("via2", x_vss + 0.6, plate + 1.1, 0.2)
 
     # ports
-    for net in ["inp", "inn", "clk", "sample", "tail", "q", "qn"]:
-        ys = [channel.y[net] for channel in block.channels.values() if net in channel.xs]
-        block.label(net, "met3", block.spines[net], min(ys))
+    for net in ["inp", "inn", "sample", "tail"]:
+        ys = [channel.y[net] for channel in block.channels.values() if net in channel.xs and not channel.local]
+        block.label(net, "met3", block.spine_x(net), min(ys))
+    block.label("clk", "met3", block.spine_x("clk"), block.channels["latch_gates"].y["clk"])
+    for net in ["q", "qn"]:
+        block.label(net, "met3", block.spine_x(net), block.channels["sr_cross"].y[net])
     block.label("vss", "met3", x_vss, 34.4)
     block.label("vdd", "met2", block.channels["drains_p"].xs["vdd"][0], band_p)
 
     block.route()
     block.check()
     return block
+
+
+MIRROR = {"dinp": "dinn", "outn_sa": "outp_sa", "resetn": "setn", "outp": "outn", "qn": "q"}
+MIRROR.update({second: first for first, second in MIRROR.items()})
+
+
+def mirror(nets):
+    return [MIRROR.get(net, net) for net in reversed(nets)]
+
+
+def draw_latch(block, x, top):
+    """StrongARM latch and SR latch in three rows under the preamp's gate channel, clock buffers below.
+
+    The pair and tail share one low-threshold diffusion at the top, the other
+    p-channel devices sit in the middle row and the n-channel devices in the bottom
+    row, with p-channel and n-channel devices that share a drain above each other.
+    Everything but the clock buffers is a mirror image about the centre line with
+    the two sides exchanged, and the buffers sit on that line below the rows."""
+    finger = STRIP + 0.15
+    latch = ["latch_pair", "latch_drains", "latch_gates"]
+
+    # vertical plan: pair and tail, their drains, the middle row's gates, the middle
+    # row, its drains and the bottom row's, the bottom row, its gates, then the
+    # buffers' p-channel row, their drains and the n-channel row, their gates
+    pair_w = 4
+    pair_y = top - pair_w
+    # The cross-coupled nets have empty levels on their far sides, so each sees the other
+    # and nothing else along its length.
+    block.channel("latch_pair", pair_y - 0.7, -PITCH, [
+        "sa_tail", "vdd", "dinp dinn", "", "outp_sa", "outn_sa", "", "resetn setn", "q qn",
+    ], local=True)
+    middle_top = block.channels["latch_pair"].y["qn"] - 0.7
+    middle_bottom = middle_top - 2
+    block.channel("latch_drains", middle_bottom - 0.6, -PITCH, [
+        "vdd", "qn q", "dinp dinn", "outn_sa outp_sa", "resetn setn", "vss",
+    ], local=True)
+    bottom_top = block.channels["latch_drains"].y["vss"] - 0.6
+    bottom_bottom = bottom_top - 1
+    block.channel("latch_gates", bottom_bottom - 0.7, -PITCH, [
+        "clkd", "", "outp_sa", "outn_sa", "", "resetn setn", "q qn", "clkb", "clk",
+    ], local=True)
+    buffer_top = block.channels["latch_gates"].y["clk"] - 0.7
+    buffer_bottom = buffer_top - 2
+    block.channel("buffer_drains", buffer_bottom - 0.6, -PITCH, ["vdd", "clkb", "clkd", "vss"], local=True)
+    buffer_n_top = block.channels["buffer_drains"].y["vss"] - 0.6
+    block.channel("buffer_gates", buffer_n_top - 1 - 0.7, -PITCH, ["clk", "clkb"], local=True)
+    # q and qn cross from one NAND to the other below everything else, away from the core
+    block.channel("sr_cross", block.channels["buffer_gates"].y["clkb"] - 2 * PITCH, -PITCH, ["q", "qn"], local=True)
+
+    def width(gates):
+        return len(gates) * 0.15 + (len(gates) + 1) * STRIP
+
+    def n_device(x, w, strips, gates):
+        block.mos("n", x, bottom_top - w, w, 0.15, strips, gates, "latch_gates", "latch_drains")
+
+    def p_device(x, w, strips, gates):
+        block.mos("p", x, middle_top - w, w, 0.15, strips, gates, "latch_pair", "latch_drains")
+
+    def pair(centre, offset, w, strips, gates, device):
+        """One device at offset left of the centre line and its mirror image on the right."""
+        device(centre - offset - width(gates), w, strips, gates)
+        device(centre + offset, w, mirror(strips), mirror(gates))
+
+    # supply spines, then the taps at the left end
+    spine_vss, spine_vdd = x + 0.2, x + 1.0
+    block.spine("vss", spine_vss, ["drains_n", "latch_drains", "buffer_drains"])
+    block.spine("vdd", spine_vdd, ["drains_p", "latch_drains", "latch_pair", "buffer_drains"])
+    block.well_group = "latch"
+    left_tap = x + 1.6
+    block.tap("p", left_tap, bottom_bottom, bottom_top, "vss", "latch_drains")
+    block.tap("n", left_tap, middle_bottom, middle_top, "vdd", "latch_drains")
+
+    # SR latch: a NAND at either end, each n-channel pair in series on one diffusion
+    nand = left_tap + 0.41 + GAP
+    inverter = nand + width("ab") + 0.4 + 0.8
+    centre = inverter + width("a") + 0.4 + width("ab") + 0.4 + width("ab") / 2
+    pair(centre, centre - nand - width("ab"), 1, ["vss", None, "qn"], ["q", "resetn"], n_device)
+    pair(centre, centre - nand - width("ab"), 1, ["vdd", "qn", "vdd"], ["q", "resetn"], p_device)
+
+    # core: output inverters, resets, cross-coupled pairs
+    pair(centre, centre - inverter - width("a"), 0.42, ["vss", "resetn"], ["outn_sa"], n_device)
+    pair(centre, centre - inverter - width("a"), 2, ["vdd", "resetn"], ["outn_sa"], p_device)
+    pair(centre, width("ab") / 2 + 0.4, 0.6, ["dinp", "vss", "outn_sa"], ["clkd", "clkd"], n_device)
+    # each cross-coupled p-channel device has its source above the reset of dinp
+    pair(centre, width("ab") / 2 + 0.4 + finger, 2, ["dinp", "outn_sa"], ["outp_sa"], p_device)
+    n_device(centre - width("ab") / 2, 1, ["outn_sa", "vss", "outp_sa"], ["outp_sa", "outn_sa"])
+    right_tap = 2 * centre - left_tap - 0.41
+    block.tap("p", right_tap, bottom_bottom, bottom_top, "vss", "latch_drains")
+    block.tap("n", right_tap, middle_bottom, middle_top, "vdd", "latch_drains")
+
+    # pair and tail: tail, six fingers of the pair, tail, on either side of the centre
+    half = ["vdd"] + ["sa_tail", "dinp"] * 3 + ["sa_tail", "vdd"]
+    gates = ["clkd"] + ["outp"] * 6 + ["clkd"]
+    strips = half + mirror(half)[1:]
+    fingers = gates + mirror(gates)
+    pair_left = centre - (len(fingers) * 0.35 + len(strips) * STRIP) / 2
+    pair_right = block.mos("p", pair_left, pair_y, pair_w, 0.35, strips, fingers, "gates_p", "latch_pair", lvt=True)
+
+    # spines of the core and the SR latch, mirrored
+    for net, x_spine in (("outn_sa", centre - 0.8), ("dinp", centre - 1.6), ("resetn", inverter - 0.6)):
+        block.spine(net, x_spine, latch)
+        block.spine(MIRROR[net], 2 * centre - x_spine, latch)
+    for net, x_spine, channels in (("q", nand + 0.25, ["latch_pair", "latch_gates", "sr_cross"]),
+                                   ("qn", nand + 0.95, ["latch_drains", "sr_cross"])):
+        block.spine(net, x_spine, channels)
+        block.spine(MIRROR[net], 2 * centre - x_spine, channels)
+        block.reach("sr_cross", net, x_spine)
+        block.reach("sr_cross", MIRROR[net], 2 * centre - x_spine)
+
+    # clock buffers on the centre line, the second in two fingers, in a well of their own
+    block.well_group = "buffer"
+    second = centre - width("ab") / 2
+    first = second - 0.4 - width("a")
+    block.mos("p", first, buffer_top - 1, 1, 0.15, ["vdd", "clkb"], ["clk"], "latch_gates", "buffer_drains")
+    block.mos("p", second, buffer_bottom, 2, 0.15, ["clkd", "vdd", "clkd"], ["clkb", "clkb"],
+              "latch_gates", "buffer_drains")
+    block.mos("n", first, buffer_n_top - 0.42, 0.42, 0.15, ["vss", "clkb"], ["clk"], "buffer_gates", "buffer_drains")
+    block.mos("n", second, buffer_n_top - 1, 1, 0.15, ["clkd", "vss", "clkd"], ["clkb", "clkb"],
+              "buffer_gates", "buffer_drains")
+    buffer_tap = second + width("ab") + GAP
+    block.tap("n", buffer_tap, buffer_bottom, buffer_top, "vdd", "buffer_drains")
+    block.tap("p", buffer_tap, buffer_n_top - 1, buffer_n_top, "vss", "buffer_drains")
+    # clkd rises at either end, away from the latch's outputs
+    clocks = ["gates_p", "latch_gates", "buffer_drains", "buffer_gates"]
+    block.spine("clkd", left_tap + 0.2, clocks)
+    block.spine("clkd", 2 * centre - left_tap - 0.2, clocks)
+    block.spine("clkb", first - 0.5, clocks)
+    block.spine("clk", first - 1.3, clocks)
+
+    # The preamp outputs both run on over the whole pair, and the supplies as far
+    # right of the core as they reach left of it.
+    for net in ("outp", "outn"):
+        block.reach("gates_p", net, pair_right)
+    for channel, net in (("latch_drains", "vss"), ("latch_drains", "vdd"), ("latch_pair", "vdd")):
+        block.reach(channel, net, 2 * centre - spine_vss)
+
+    block.well_group = "preamp"
 
 
 def main():
