@@ -1,4 +1,4 @@
-// The register around the real-number model, converting a coherent sine or a list of DC inputs.
+// The register around the real-number model, converting a coherent sine, a slow ramp or a list of DC inputs.
 
 `timescale 1ns / 1ps
 
@@ -47,6 +47,8 @@ module sar_adc_model_top;
   real amplitude;
   real inputs[MAX_INPUTS];
   bit  dc_inputs;
+  bit  ramp;
+  real ramp_from, ramp_to;
 
   task automatic read_inputs(input string path);
     int fd, fields;
@@ -74,8 +76,13 @@ module sar_adc_model_top;
     string codes_path, inputs_path;
     if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "top: +codes=PATH is required");
     dc_inputs = $value$plusargs("inputs=%s", inputs_path);
+    ramp = $value$plusargs("ramp_from=%g", ramp_from);
     if (dc_inputs) read_inputs(inputs_path);
-    else begin
+    else if (ramp) begin
+      if (!$value$plusargs("ramp_to=%g", ramp_to) || !$value$plusargs("frames=%d", frames))
+        $fatal(1, "top: a ramp needs +ramp_from=V, +ramp_to=V and +frames=N");
+      if (frames < 1 || ramp_to <= ramp_from) $fatal(1, "top: a ramp must rise over one frame or more");
+    end else begin
       if (!$value$plusargs("frames=%d", frames) || !$value$plusargs("cycles=%d", cycles))
         $fatal(1, "top: give +inputs=PATH, or +frames=N and +cycles=M for a sine");
       amplitude = 0.9;
@@ -103,13 +110,23 @@ module sar_adc_model_top;
   // inputs
   // A DC input changes 60 ns before its frame starts, as in the converter testbench.
   initial begin
-    real phase;
+    real phase, fraction;
     #0;
     if (dc_inputs) begin
       for (int k = 0; k < frames; k++) begin
         if (k > 0) #(FIRST_EDGE + k * FRAME - 60.0 - $realtime);
         vinp = COMMON_MODE + inputs[k] / 2;
         vinn = COMMON_MODE - inputs[k] / 2;
+      end
+    end else if (ramp) begin
+      // differential input from ramp_from at the first clock edge to ramp_to over the frames
+      #(STEP / 4);
+      forever begin
+        fraction = ($realtime - FIRST_EDGE) / (frames * FRAME);
+        if (fraction < 0) fraction = 0;
+        vinp = COMMON_MODE + (ramp_from + (ramp_to - ramp_from) * fraction) / 2;
+        vinn = COMMON_MODE - (ramp_from + (ramp_to - ramp_from) * fraction) / 2;
+        #(STEP);
       end
     end else begin
       // Updates fall a quarter step after the clock edges, so a hold never races one.

@@ -14,7 +14,7 @@ import numpy as np
 
 from urbolt import codes as codes_module
 from urbolt import delay as delay_module
-from urbolt import frontend, sampler, spectrum
+from urbolt import frontend, linearity, sampler, spectrum
 from urbolt.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,11 @@ SINE_FRAMES = 1024
 SINE_CYCLES = 503
 SINE_AMPLITUDE = 0.9
 DEFAULT_SEED = 1
+
+# slow ramp over the whole range and past both ends, about 19 frames a code
+RAMP_FRAMES = 20480
+RAMP_FROM = -1.0
+RAMP_TO = 1.0
 
 OVERDRIVES_MV = [0.1, 1.0, 10.0, 100.0]
 
@@ -370,8 +375,8 @@ class Corner:
                            prepare_deck(text, header, self.netlist, self.cells, self.root, params))
 
 
-def block_runs(corner, with_converter=False):
-    """Every block run the model takes its parameters from, at most three at once."""
+def block_runs(corner, with_converter=False, workers=PARALLEL_RUNS):
+    """Every block run the model takes its parameters from, at most `workers` at once."""
     jobs = {
         "front_end": lambda: corner.run("benches/front_end.sp", "front_end"),
         "sampler": lambda: corner.run("benches/sampler.sp", "sampler"),
@@ -393,7 +398,7 @@ def block_runs(corner, with_converter=False):
         return offset
 
     logs, errors = {}, []
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         logs_done = {name: pool.submit(job) for name, job in jobs.items()}
         futures = dict(logs_done, delay_sweep=pool.submit(delay_sweep))
         for name, future in futures.items():
@@ -597,6 +602,33 @@ def agreement_command(environ=os.environ):
     print(cpu_summary(corner.folder))
 
 
+def ramp_command(environ=os.environ):
+    corner = Corner(environ)
+    frames = setting(environ, "frames", RAMP_FRAMES)
+    workers = setting(environ, "workers", PARALLEL_RUNS)
+    if workers < 1:
+        raise RunError(f"SIGNOFF_WORKERS = {workers}, need one or more")
+
+    logs = block_runs(corner, workers=workers)
+    parameters = gather_parameters(corner, logs)
+    params_path = corner.folder / "model.params"
+    params_path.write_text(parameter_text(parameters))
+
+    # The transistors are silent in a transient, so the model runs without its noise too.
+    image = compile_model(corner.folder, corner.root)
+    codes = run_model(image, params_path, corner.folder / "model_codes.txt", frames, noise=False,
+                      seed=corner.seed, stimulus=[f"+frames={frames}", f"+ramp_from={RAMP_FROM}",
+                                                  f"+ramp_to={RAMP_TO}"])
+    try:
+        figures = linearity.ramp_linearity(codes)
+    except linearity.LinearityError as error:
+        raise RunError(str(error)) from None
+    linearity.print_figures(figures)
+    print(f"missing: {' '.join(map(str, figures['missing'])) or 'none'}")
+    print(f"ramp {RAMP_FROM:g} to {RAMP_TO:g} V in {frames} frames, model noise off, seed {corner.seed}")
+    print(cpu_summary(corner.folder))
+
+
 # summaries of finished runs
 
 def read_vref(path):
@@ -666,7 +698,7 @@ def samples_command(args):
     print(f"largest weight difference from {folders[0].name} {spread:.3f} LSB")
 
 
-COMMANDS = {"sine": sine_command, "agreement": agreement_command}
+COMMANDS = {"sine": sine_command, "agreement": agreement_command, "ramp": ramp_command}
 
 
 def main(argv=None):
@@ -674,6 +706,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("sine", help="the model bench, run by sign-off")
     commands.add_parser("agreement", help="the agreement bench, run by sign-off")
+    commands.add_parser("ramp", help="the model on a slow ramp, for its DNL and INL")
     compare = commands.add_parser("compare", help="a model sine against transistor codes")
     compare.add_argument("--cycles", type=int, required=True)
     compare.add_argument("folder", help="output folder of the model run")
