@@ -211,3 +211,76 @@ Review after the first build
      - A test compares the copy's devices and sizes with the cell's, apart
        from the documented cuts.
      - ``tests/test_strongarm_copy.py`` in ``make test``
+
+Review of the drawn arrays and the offset trim
+----------------------------------------------
+
+This review read the plan for the drawn arrays and drivers and for the
+comparator offset trim, with the landed cells, register and design notes. Its
+figures are estimates from the project's own numbers. DR22 belongs to the
+drawn array and is covered now. DR20, DR21, DR23 and DR24 belong to the offset
+trim, which is not built yet, so their last column names the runs that will
+cover them when it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - The register's co-simulation vector already holds 32 bits, and the
+       bridge stalls on a wider one. The trim code and the shorting switch
+       need seven more, and calibration frames after reset would shift every
+       deck that reads a code at each rising ``sample``.
+     - critical
+     - No vector wider than 32 bits, a test that fails on a wider wrapper,
+       and decks that find their frames from ``DVALID`` or the end of
+       calibration.
+     - Offset trim step, not built yet: the wrapper test in ``make test``,
+       and ``converter``, ``agreement``, ``power`` and ``make sine`` running
+       through calibration
+   * - DR21
+     - A shorting switch of regular-threshold devices barely conducts with
+       both plates near 0.9 V at slow_cold, so the search sees the last held
+       input and drives the trim to an end stop.
+     - critical
+     - A transmission gate of lvt devices, at most 5 kohm at 0.9 V at
+       slow_cold and the slow crossings, gates 0.4 V beyond off when open,
+       and its capacitance counted in the full-scale margin.
+     - Offset trim step, not built yet: ``trim`` at every corner with 3 mV
+       inserted each way, and the converter rows with the switch in place
+   * - DR22
+     - One unit moved between bits 9, 8 and 7 costs 1 to 2 LSB of DNL, but
+       LVS merges parallel units and accepts 1 %, so the drawn array still
+       matches its schematic.
+     - major
+     - A bench on the extracted array prints each bit's capacitance and the
+       worst bit against the sum below it, held at 0.25 LSB. The planted
+       fault moves one unit of bit 8 to the bit 7 column. The installed LVS
+       did report that move too (0.39 % on bit 8's merged area), but the
+       weight row is what bounds the DNL.
+     - ``cdac`` (row weight_error) and ``fault-cdac-layout`` in
+       ``signoff/cdac.toml``
+   * - DR23
+     - With one decision a trim bit and 150 uV of comparator noise, about
+       3 % of parts leave more than 0.5 mV, and a plain binary search stops
+       anywhere within one step.
+     - major
+     - Each trim bit is a majority of three decisions over two frames, and
+       the last step keeps the nearer of codes c and c + 1. The ``trim``
+       bench gets a seeded noise source sized from ``.noise``.
+     - Offset trim step, not built yet: ``trim`` (residual row) and
+       ``make calibration``
+   * - DR24
+     - A current step is worth dI / gm1 at the input and gm1 falls 1.3 to
+       1.5 times from -40 to 125 C, so a code found at one temperature
+       leaves 1.3 to 1.5 mV on a 3 mV part at the other end.
+     - major
+     - A unit current that follows gm1, or a recorded drift and a rule for
+       calibrating again in the datasheet.
+     - Offset trim step, not built yet: ``make calibration`` (calibrated at
+       27 C, read at -40 and 125 C), and the datasheet's trim section

@@ -3,9 +3,10 @@
 DATASHEET_RUN ?= build/signoff/urbolt
 SINE_CORNER ?= slow_cold
 SINE_CODES ?= build/sine/codes_$(SINE_CORNER)_1024.txt
+LINEARITY_TABLE ?= build/linearity/linearity.csv
 
 .PHONY: datasheet
 
 datasheet: python-packages layout-png
-	python3 -m urbolt.datasheet --run $(DATASHEET_RUN) table doc/datasheet.md
+	python3 -m urbolt.datasheet --run $(DATASHEET_RUN) table --linearity $(LINEARITY_TABLE) doc/datasheet.md
 	python3 -m urbolt.datasheet --run $(DATASHEET_RUN) curves --sine $(SINE_CODES) --sine-corner $(SINE_CORNER) doc

@@ -6,8 +6,10 @@ from urbolt.datasheet import (
     END,
     draw_curves,
     electrical_block,
+    linearity_lines,
     match_status,
     read_delay_curve,
+    read_linearity,
     read_log_figure,
     read_specs,
     read_status,
@@ -273,3 +275,49 @@ def test_curves_fail_on_a_missing_model_corner(run, tmp_path):
     with pytest.raises(ValueError, match="model_codes"):
         draw_curves("urbolt.toml", run / "run", run / "sine.txt", "slow_cold", doc, run)
     assert list(doc.iterdir()) == []
+
+
+LINEARITY_TABLE = """run,hits_per_code,dnl_min_lsb,dnl_max_lsb,worst_code,inl_endpoint_lsb,inl_endpoint_code,inl_best_fit_lsb,inl_best_fit_code,missing_codes
+tt nominal,19.10,-0.0500,0.0400,32,-0.4000,742,0.3000,990,
+tt sample 1,19.10,-0.2000,0.0400,31,0.1000,771,-0.3500,991,
+tt sample 2,19.10,-0.0500,0.1000,511,-0.6000,769,0.2000,990,700 701
+"""
+
+
+def linearity_cells(lines, name):
+    row = [line for line in lines if line.startswith(f"| {name} |")]
+    assert len(row) == 1
+    return [cell.strip() for cell in row[0].strip("|").split("|")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_linearity_lines_take_nominal_and_worst(tmp_path, order):
+    header, *rows = LINEARITY_TABLE.strip().splitlines()
+    path = tmp_path / "linearity.csv"
+    path.write_text("\n".join([header] + rows[::order]) + "\n")
+    lines = linearity_lines(read_linearity(path))
+    dnl = linearity_cells(lines, "DNL, worst code")
+    assert dnl[1] == "tt, nominal and 2 mismatch samples"
+    assert (dnl[3], dnl[4]) == ("0.05", "0.2")
+    endpoint = linearity_cells(lines, "INL, endpoint, worst code")
+    assert (endpoint[3], endpoint[4]) == ("0.4", "0.6")
+    best_fit = linearity_cells(lines, "INL, best fit, worst code")
+    assert (best_fit[3], best_fit[4]) == ("0.3", "0.35")
+    missing = linearity_cells(lines, "missing codes")
+    assert (missing[3], missing[4]) == ("0", "2")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no linearity table"),
+    ("run,dnl\ntt nominal,0.1\n", "not a linearity table"),
+    (LINEARITY_TABLE.replace("-0.0500,0.0400,32", "-0.0500,abc,32"), "not a number"),
+    (LINEARITY_TABLE.replace("700 701", "700 x"), "not a number"),
+    (LINEARITY_TABLE.replace("tt nominal,", "tt other,"), "no 'tt nominal' run"),
+    (LINEARITY_TABLE.replace(",32,", ","), "fields"),
+])
+def test_garbled_linearity_table_fails(tmp_path, text, message):
+    path = tmp_path / "linearity.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_linearity(path)

@@ -31,19 +31,20 @@ PALETTE_COLOURS = 64
 # What each bench simulates. The netlist column of values.csv reads "schematic"
 # for every row of this configuration, so the source is named here instead.
 SOURCES = {
-    "converter": "`converter`, transistors with the extracted comparator",
-    "converter_mismatch": "`converter_mismatch`, extracted comparator, kit mismatch",
-    "power": "`power`, extracted comparator, register in the kit's cells",
+    "converter": "`converter`, transistors with the extracted comparator, arrays and drivers",
+    "converter_mismatch": "`converter_mismatch`, extracted comparator, arrays and drivers, kit mismatch",
+    "power": "`power`, extracted comparator, arrays and drivers, register in the kit's cells",
     "comparator_noise": "`comparator_noise`, schematic, `.noise` estimate",
     "comparator_delay": "`comparator_delay`, extracted",
     "comparator_offset": "`comparator_offset`, extracted, kit mismatch",
-    "kickback": "`kickback`, extracted comparator",
-    "front_end": "`front_end`, extracted comparator",
-    "sampler": "`sampler`, schematic, extracted comparator as load",
-    "dac_driver": "`dac_driver`, schematic",
+    "kickback": "`kickback`, extracted comparator, arrays and drivers",
+    "front_end": "`front_end`, extracted comparator, arrays and drivers",
+    "sampler": "`sampler`, schematic sampler, extracted arrays and comparator as load",
+    "dac_driver": "`dac_driver`, extracted driver and array",
     "preamp": "`preamp`, schematic",
-    "model": "`model`, real-number model with parameters from block runs, extracted comparator",
-    "agreement": "`agreement`, model against transistors with the extracted comparator",
+    "model": "`model`, real-number model with parameters from block runs on the extracted comparator and arrays",
+    "agreement": "`agreement`, model against transistors with the extracted comparator and arrays",
+    "linearity": "`make linearity`, model on a slow ramp, nominal and five mismatch samples at tt",
     "logic": "`logic`, RTL in Icarus",
     "flow": "`flow`, the register through the stock flow",
 }
@@ -277,6 +278,58 @@ def table_lines(specs, values, statuses, extras):
     return lines
 
 
+LINEARITY_HEADER = ["run", "hits_per_code", "dnl_min_lsb", "dnl_max_lsb", "worst_code",
+                    "inl_endpoint_lsb", "inl_endpoint_code", "inl_best_fit_lsb", "inl_best_fit_code",
+                    "missing_codes"]
+NOMINAL_RUN = "tt nominal"
+
+
+def read_linearity(path):
+    """Rows of the linearity table that `make linearity` writes, as {run: fields}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no linearity table (run make linearity first)")
+    with path.open(newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != LINEARITY_HEADER:
+        raise ValueError(f"{path}: not a linearity table, the header is not {','.join(LINEARITY_HEADER)}")
+    runs = {}
+    for line_number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(LINEARITY_HEADER):
+            raise ValueError(f"{path}:{line_number}: {len(fields)} fields, not {len(LINEARITY_HEADER)}")
+        row = dict(zip(LINEARITY_HEADER, fields))
+        try:
+            figures = {name: float(row[name]) for name in ("dnl_min_lsb", "dnl_max_lsb",
+                                                           "inl_endpoint_lsb", "inl_best_fit_lsb")}
+            figures["missing"] = len([int(code) for code in row["missing_codes"].split()])
+        except ValueError:
+            raise ValueError(f"{path}:{line_number}: a figure is not a number") from None
+        if not all(math.isfinite(value) for value in figures.values()):
+            raise ValueError(f"{path}:{line_number}: a figure is not finite")
+        runs[row["run"]] = figures
+    if NOMINAL_RUN not in runs:
+        raise ValueError(f"{path}: no '{NOMINAL_RUN}' run")
+    return runs
+
+
+def linearity_lines(runs):
+    """DNL, INL and missing codes: typ is the nominal run, max the worst magnitude of every run."""
+    rows = [
+        ("DNL, worst code", "LSB", lambda run: max(abs(run["dnl_min_lsb"]), abs(run["dnl_max_lsb"]))),
+        ("INL, endpoint, worst code", "LSB", lambda run: abs(run["inl_endpoint_lsb"])),
+        ("INL, best fit, worst code", "LSB", lambda run: abs(run["inl_best_fit_lsb"])),
+        ("missing codes", "", lambda run: run["missing"]),
+    ]
+    conditions = f"tt, nominal and {len(runs) - 1} mismatch samples"
+    lines = []
+    for name, unit, figure in rows:
+        typ = figure(runs[NOMINAL_RUN])
+        worst = max(figure(run) for run in runs.values())
+        lines.append(f"| {name} | {conditions} | | {figure_text(typ)} | {figure_text(worst)} | {unit} "
+                     f"| | reported | {SOURCES['linearity']} |")
+    return lines
+
+
 def read_extras(spec_folder):
     extras = []
     for name, bench, figure, unit in EXTRAS:
@@ -289,7 +342,7 @@ def read_extras(spec_folder):
     return extras
 
 
-def electrical_block(config, run, root=Path(".")):
+def electrical_block(config, run, root=Path("."), linearity=None):
     run = Path(run)
     spec_folder = run / "spec"
     specs = read_specs(config, root)
@@ -304,6 +357,8 @@ def electrical_block(config, run, root=Path(".")):
         "",
     ]
     lines += table_lines(specs, values, statuses, read_extras(spec_folder))
+    if linearity is not None:
+        lines += linearity_lines(read_linearity(linearity))
     return lines
 
 
@@ -449,6 +504,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/urbolt", help="the run's folder")
     commands = parser.add_subparsers(dest="command", required=True)
     table_command = commands.add_parser("table", help="write the electrical table into the datasheet")
+    table_command.add_argument("--linearity", help="the table that make linearity writes")
     table_command.add_argument("datasheet")
     curves_command = commands.add_parser("curves", help="draw the curves into a folder")
     curves_command.add_argument("--sine", required=True, help="transistor sine codes, one a line")
@@ -460,7 +516,8 @@ def main(argv=None):
             path = Path(args.datasheet)
             if not path.is_file():
                 raise ValueError(f"{path}: no such datasheet")
-            path.write_text(splice(path.read_text(), electrical_block(args.config, args.run)))
+            path.write_text(splice(path.read_text(), electrical_block(args.config, args.run,
+                                                                            linearity=args.linearity)))
         else:
             draw_curves(args.config, args.run, args.sine, args.sine_corner, args.doc)
     except ValueError as error:

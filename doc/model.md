@@ -1,6 +1,6 @@
 # Real-number model
 
-The model `model/sar_adc_model.sv` is a SystemVerilog module with real-valued inputs that stands where `sar_analog` stands, so the register `rtl/sar_logic.sv` drives it exactly as it drives the transistors. Every measured number in it is read at run time from a parameter file, and the `model` and `agreement` benches write that file from block runs made at the same corner, through the sign-off header and netlist, with the drawn comparator extracted.
+The model `model/sar_adc_model.sv` is a SystemVerilog module with real-valued inputs that stands where `sar_analog` stands, so the register `rtl/sar_logic.sv` drives it exactly as it drives the transistors. Every measured number in it is read at run time from a parameter file, and the `model` and `agreement` benches write that file from block runs made at the same corner, through the sign-off header and netlist, with the drawn comparator, arrays and drivers extracted.
 
 ## Ports
 
@@ -78,6 +78,9 @@ signoff sim signoff/urbolt.toml agreement --corner tt
 |---|---|
 | `make model-sine CORNER=tt` | the model without noise on the 128-frame, 63-cycle record of `make sine`, with both sets of figures side by side |
 | `make model-mismatch` | the `model` bench on five seeded mismatch samples at tt, printing each SNDR |
+| `make linearity` | the `linearity` bench of `linearity/urbolt.toml` (`python3 -m urbolt.model ramp`) nominal and on five seeded mismatch samples at tt, then DNL, INL and missing codes of each run with `urbolt/linearity.py` |
+
+The ramp runs the same block runs as `model`, then converts 20480 frames of a differential input rising from -1.0 to +1.0 V with the noise off, about 19 frames a code. The histogram leaves out codes 0 and 1023, which take the overrange, and a record with fewer than 16 hits a code is refused.
 
 The model also runs on its own with a parameter file:
 
@@ -95,3 +98,4 @@ vvp -n build/model/top.vvp +model_params=tests/cases/model_ideal.params +frames=
 | `+frames=N +cycles=M` | top | coherent sine of M periods in N frames |
 | `+amplitude=A` | top | sine peak differential amplitude (V), 0.9 by default |
 | `+inputs=PATH` | top | DC differential inputs instead, one a line, one a frame |
+| `+ramp_from=V +ramp_to=V +frames=N` | top | a ramp of the differential input instead, over N frames |
