@@ -2,18 +2,8 @@
 """Binary MIM capacitor array (one side) drawn with klayout.db."""
 
 import sys
-from collections import defaultdict
-from pathlib import Path
 
-import klayout.db as db
-
-LAYERS = {
-    "tap": (65, 44), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "psdm": (94, 20),
-}
-PIN, LABEL = 16, 5
+from drawing import Drawing, nm
 
 PORTS = ["top", "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "vss"]
 
@@ -62,11 +52,6 @@ TAB = 0.37
 CENTRE_GAP = LINE_CLEAR + 4 * LINE_PITCH + TAB / 2 + 1.34
 
 
-def nm(value):
-    """Micrometres to database units on the 5 nm grid."""
-    return int(round(value * 200)) * 5
-
-
 def column_bits():
     left = list(reversed(FROM_CENTRE)) + [5]
     return left + ["mixed"] + list(reversed(left[:-1]))
@@ -88,29 +73,7 @@ def net(bit):
     return "vss" if bit is None else f"b{bit}"
 
 
-class Array:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-        self.shapes = defaultdict(db.Region)
-        self.nets = defaultdict(lambda: defaultdict(db.Region))
-        self.labels = []
-
-    # primitives
-
-    def box(self, layer, x0, y0, x1, y1, net=None):
-        shape = db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
-        self.shapes[layer].insert(shape)
-        if net is not None:
-            self.nets[layer][net].insert(shape)
-
-    def square(self, layer, x, y, size, net=None):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-
-    def label(self, net, layer, x, y):
-        self.labels.append((net, layer, x, y))
-
+class Array(Drawing):
     # devices
 
     def unit(self, x, y, top, bottom, dummy=False):
@@ -173,17 +136,7 @@ class Array:
 
     def check(self):
         """Nets keep their spacing, and no metal 3 comes within 1.34 um of another plate's capm."""
-        for layer, space in SPACING.items():
-            nets = {name: region.merged() for name, region in self.nets[layer].items()}
-            names = sorted(nets)
-            for index, first in enumerate(names):
-                for second in names[index + 1:]:
-                    clash = nets[first] & nets[second]
-                    close = nets[first].separation_check(nets[second], nm(space))
-                    if not clash.is_empty() or not close.is_empty():
-                        where = clash.bbox() if not clash.is_empty() else close.bbox()
-                        raise ValueError(f"{layer}: {first} and {second} meet near "
-                                         f"({where.left / 1000:.2f}, {where.bottom / 1000:.2f})")
+        self.check_spacing(SPACING)
         for plate, capm in self.nets["capm"].items():
             for other, metal in self.nets["met3"].items():
                 if other == plate or (plate == "ring" and other == "vss"):
@@ -193,21 +146,7 @@ class Array:
                     where = close.bbox() if not close.is_empty() else (capm & metal).bbox()
                     raise ValueError(f"met3 of {other} within 1.34 um of the {plate} units near "
                                      f"({where.left / 1000:.2f}, {where.bottom / 1000:.2f})")
-        labelled = sorted(net for net, *_ in self.labels)
-        if labelled != sorted(PORTS):
-            raise ValueError(f"port labels {labelled} differ from the ports")
-
-    def write(self, path):
-        for layer, region in self.shapes.items():
-            self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(region.merged())
-        for net, layer, x, y in self.labels:
-            number = LAYERS[layer][0]
-            self.top.shapes(self.layout.layer(number, PIN)).insert(
-                db.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
-            self.top.shapes(self.layout.layer(number, LABEL)).insert(
-                db.Text(net, db.Trans(nm(x), nm(y))))
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        self.check_labels(PORTS)
 
 
 def draw():

@@ -1,22 +1,9 @@
 #!/usr/bin/env python3
 """Bottom-plate drivers of one array, one row of ten bits, drawn with klayout.db."""
 
-# The primitives (nm, box, square, the contact column, the spacing check and the
-# writer) are copied from the comparator's script and trimmed to what this row uses.
-
 import sys
-from collections import defaultdict
-from pathlib import Path
 
-import klayout.db as db
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "lvtn": (125, 44),
-}
-PIN, LABEL = 16, 5
+from drawing import IMPLANT_CLOSE, Drawing
 
 # spacing of conductors that carry different nets (um)
 SPACING = {"poly": 0.21, "li": 0.17, "met1": 0.14, "met2": 0.14}
@@ -73,50 +60,8 @@ L_OUT_N = 0.15
 L_OUT_P = 0.35
 
 
-def nm(value):
-    """Micrometres to database units on the 5 nm grid."""
-    return int(round(value * 200)) * 5
-
-
-class Block:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-        self.shapes = defaultdict(db.Region)
-        self.nets = defaultdict(lambda: defaultdict(db.Region))
-        self.labels = []
-
-    # primitives
-
-    def box(self, layer, x0, y0, x1, y1, net=None):
-        shape = db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
-        self.shapes[layer].insert(shape)
-        if net is not None:
-            self.nets[layer][net].insert(shape)
-
-    def square(self, layer, x, y, size, net=None):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-
-    def label(self, net, layer, x, y):
-        self.labels.append((net, layer, x, y))
-
+class Block(Drawing):
     # contacts
-
-    def column(self, x, y0, y1, net):
-        """Licon, li and mcon up a strip of diffusion; returns the span that metal 1 must cover."""
-        count = int((y1 - y0 - 0.12 - 0.17) / 0.34 + 1e-6) + 1
-        first = (y0 + y1) / 2 - (count - 1) * 0.34 / 2
-        for index in range(count):
-            self.square("licon", x, first + index * 0.34, 0.17)
-        bottom = first - 0.085 - 0.08
-        top = first + (count - 1) * 0.34 + 0.085 + 0.08
-        self.box("li", x - 0.085, bottom, x + 0.085, top, net)
-        count = int((top - bottom - 0.17) / 0.36 + 1e-6) + 1
-        first = (bottom + top) / 2 - (count - 1) * 0.36 / 2
-        for index in range(count):
-            self.square("mcon", x, first + index * 0.36, 0.17)
-        return first - 0.085 - 0.06, first + (count - 1) * 0.36 + 0.085 + 0.06
 
     def gate_contact(self, x, y, net):
         """Poly pad to metal 2."""
@@ -181,7 +126,7 @@ class Block:
             for centre in centres:
                 self.box("poly", centre - l / 2, far, centre + l / 2, gate_y, gate)
             for index, strip in enumerate(strips):
-                low, high = self.column(strip, y0, y1, source if index % 2 == 0 else drain)
+                low, high = self.column(strip, y0, y1, source if index % 2 == 0 else drain, 0.06)
                 if index % 2 == 0:
                     low, high = (min(low, rail), high) if side == "lower" else (low, max(high, rail))
                     self.box("met1", strip - COLUMN / 2, low, strip + COLUMN / 2, high, source)
@@ -200,40 +145,11 @@ class Block:
     # output
 
     def check(self):
-        """Different nets must keep their spacing on every conductor."""
-        for layer, space in SPACING.items():
-            nets = {net: region.merged() for net, region in self.nets[layer].items()}
-            names = sorted(nets)
-            for index, first in enumerate(names):
-                for second in names[index + 1:]:
-                    clash = nets[first] & nets[second]
-                    close = nets[first].separation_check(nets[second], nm(space))
-                    if not clash.is_empty() or not close.is_empty():
-                        where = clash.bbox() if not clash.is_empty() else close.bbox()
-                        raise ValueError(f"{layer}: {first} and {second} meet near "
-                                         f"({where.left / 1000:.2f}, {where.bottom / 1000:.2f})")
-        labelled = sorted(net for net, *_ in self.labels)
-        if labelled != sorted(PORTS):
-            raise ValueError(f"port labels {labelled} differ from the ports")
+        self.check_spacing(SPACING)
+        self.check_labels(PORTS)
 
     def write(self, path):
-        # implant spacing below the minimum is merged away
-        close = {"nsdm": 0.19, "psdm": 0.19, "lvtn": 0.19}
-        for layer, region in self.shapes.items():
-            region = region.merged()
-            if layer in close:
-                grow = nm(close[layer])
-                region = region.sized(grow).sized(-grow)
-            self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
-        for net, layer, x, y in self.labels:
-            number = LAYERS[layer][0]
-            self.top.shapes(self.layout.layer(number, PIN)).insert(
-                db.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
-            self.top.shapes(self.layout.layer(number, LABEL)).insert(
-                db.Text(net, db.Trans(nm(x), nm(y))))
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-
+        super().write(path, IMPLANT_CLOSE)
 
 def bit_slot(block, slot, bit):
     pre_n, pre_p, fingers, out_n, out_p = SIZES[bit]
