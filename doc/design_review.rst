@@ -263,7 +263,7 @@ cover them when it is.
        fault moves one unit of bit 8 to the bit 7 column. The installed LVS
        did report that move too (0.39 % on bit 8's merged area), but the
        weight row is what bounds the DNL.
-     - ``cdac`` (row weight_error) and ``fault-cdac-layout`` in
+     - ``cdac`` (row cdac_weight_error) and ``fault-cdac-layout`` in
        ``signoff/cdac.toml``
    * - DR23
      - With one decision a trim bit and 150 uV of comparator noise, about

@@ -50,7 +50,8 @@ The comparator (preamp, StrongARM and SR latch), the two capacitor arrays and th
 | sine SNDR, 128 frames, no device noise, schematic arrays | target 60 dB | 60.28 | 59.27 | 59.33 | `make sine` on the last release's tree (first comparator drawing, schematic arrays) |
 | sine SNDR, 128 frames, no device noise, drawn arrays | target 60 dB | 59.97 | 58.65 | 59.80 | `make sine`, extracted |
 | sine HD3, 128 frames, drawn arrays | | -65.4 | -62.3 | -63.6 | `make sine` (dBc) |
-SINE1024ROW| SNDR of the model, schematic arrays | at least 56 dB | 59.80 | 59.25 | 59.02 | `model`, block runs with the arrays and drivers as schematics |
+| sine SNDR, 1024 frames, drawn arrays | target 60 dB | | 59.09 | | `make sine CORNER=slow_cold FRAMES=1024 SEGMENT=128`, extracted (59.06 dB on the last release's tree) |
+| SNDR of the model, schematic arrays | at least 56 dB | 59.80 | 59.25 | 59.02 | `model`, block runs with the arrays and drivers as schematics |
 | SNDR of the model, drawn arrays, 1024 frames with comparator noise | at least 56 dB | 59.98 | 59.17 | 59.14 | `model`, parameters from block runs on the extracted blocks |
 | ENOB of the model | | 9.67 | 9.54 | 9.53 | `model` |
 | model against transistor codes at the eight inputs | at most 1 LSB | 0 | 0 | 0 | `agreement`, extracted |

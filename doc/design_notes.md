@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the converter, each with its cause and fix, the attempts recorded against limits that are still missed, the transistor sine, the crossings and the CPU time of every bench. Figures come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER` unless a line says otherwise. Until the comparator was drawn they are all from the schematic. Since then every bench that holds `sar_comparator` simulates its extraction, while the sampler, arrays, drivers and bias stay schematics, and each section says which it used.
+Failures met while building the converter, each with its cause and fix, the attempts recorded against limits that are still missed, the transistor sine, the crossings and the CPU time of every bench. Figures come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER` unless a line says otherwise. Until the comparator was drawn they are all from the schematic. Since then every bench that holds `sar_comparator` simulates its extraction, and since the arrays and drivers were drawn it simulates theirs too, while the sampler and bias stay schematics. Each section says which it used.
 
 ## Failures and fixes
 
@@ -79,6 +79,8 @@ The `front_end` bench holds 37 inputs over +-0.9 V, sets the DAC to the last dec
 | 2 | switched wells, nfet 16 um and pfet 100 um, nfet dummy at 0.75 | 0.36 | | |
 | 3 | as 2, preamp release after the switches at every corner | 0.33 | 0.34 | 0.43 |
 
+On the drawn arrays and drivers, with the redrawn comparator, the same bench reads 0.37, 0.33 and 0.39 LSB at tt, slow_cold and fast_hot. The row is recorded as out of reach in `signoff/urbolt.toml`, with the three attempts above written out in `signoff/attempts/`, and stays printed as unmet with 0.39 LSB.
+
 The departure is now largest at the ends of the range and opposite in sign to the middle, the shape of a charge that loses slope where each switch device stops conducting at the hold. Most of it is the main switches' channel charge: the dummies and junctions move it only a little, and half-width switches cut it threefold. Those switches, though, would double Ron and miss the tracking row at slow_cold, where the present widths leave -67.8 dBc against -66 dBc. The row stays open with 0.43 LSB at fast_hot.
 
 ### Sampler tracking and hold
@@ -136,13 +138,129 @@ Each block's shortest bench was run once at every crossing corner with `make -j2
 
 Every row that is met at the three sign-off corners is met at every crossing: the tail current stays inside 54 to 66 uA (lowest at -40 C), which the `tail_current` row now checks at -40, 27 and 125 C at every corner. The front-end transfer misses 0.25 LSB at every crossing, as it does at the sign-off corners, and is worst at slow_cold_passives_low (0.44 LSB). The sampler's held HD3 from its cubic fit reads -60.4 dBc at fast_cold with a cubic residue of 0.15 LSB, the only crossing where the hold step stands out; it is not a row, and the front-end transfer there (0.28 LSB) is among the better ones. The sampler's off-leakage at fast and hot with 1.62 V was read once by hand from the first sampler's waveforms: the 1.34 V plate droops 131 uV over a 235 ns hold, about 0.17 LSB over a conversion, twice the figure at 1.98 V.
 
+## Drawn arrays and drivers
+
+The capacitor array is drawn by `layout/sar_cdac.py` and the driver row by `layout/sar_dac_driver.py`, both with klayout.db and functions of their own. `signoff/cdac.toml` and `signoff/dac_driver.toml` sign them off, and `signoff/urbolt.toml` gives both cells their layout keys, so every converter bench, the model's block runs and `make sine` simulate their extraction. Only the sampler and the bias are still schematics.
+
+### Array
+
+The array is 115.6 by 123.6 um with its dummy ring and buses. The units sit on a 3.33 um grid in both directions rather than closer within a shared plate, because Magic keeps metal 3 of another plate 1.34 um from capm and the mixed column's bit groups meet at every row, and a uniform grid gives every unit the same neighbours. Bits are interleaved from the centre outward (columns 9, 8, 9, 7, 9, 8, 9, 6, 9, 8, 9, 9, 7, 8, 9 on each side), with bit 5 left of the centre line and the mixed column right of it. The mixed column holds, from the bottom, bit 4 (8 units), bit 3 (4), bit 2 (2), bit 1, bit 0, the dummy, bit 1, bit 2 (2), bit 3 (4) and bit 4 (8). A full column's plate drops through a via in its lowest gap to a metal 2 line that passes under the ring and the higher bits' metal 3 buses to its own bus, with bit 9 nearest the array. The mixed column's groups have no room for a via beside their capm, so each reaches sideways on a metal 3 tab to its line in a wider centre gap (4.5 um).
+
+Figures of the `cdac` bench on the extracted array alone (`signoff run signoff/cdac.toml`):
+
+| figure | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| worst bit against the bits below it and the dummy (LSB) | 0.050 | 0.041 | 0.061 | at most 0.25 (project) |
+| top plate to fixed nodes (%) | 0.90 | 0.74 | 1.10 | at most 1.5 (project) |
+| top plate to fixed nodes (fF) | 78.1 | 78.1 | 78.1 | |
+| array (pF) | 8.70 | 10.53 | 7.13 | |
+| extra coupling from the top plate to one bus (fF) | 0.21 | 0.21 | 0.21 | budget 0.8 |
+
+The extracted array is about 0.5 pF (6 %) larger than the schematic's 8.2 pF at tt, from 0.50 fF of plate wiring per unit, which scales every weight alike. Magic keeps every unit as its own kit device (1156 of them, with 132 ring units on VSS at both plates), so a seeded sample still draws each unit.
+
+Failures met while drawing it:
+- The top plate first extracted as 32 nets, because each column's metal 4 link stopped at its last unit short of the joining bar. The links now run up to the bar.
+- With solid bottom plates, bits 8 to 6 read about 0.2 LSB heavy (estimated from the extracted wiring with a 7.9 fF unit), because the top-plate link over each gap inside a plate added about 0.13 fF to that bit while the mixed column's groups meet across open gaps. Every gap under a link is now open, and the worst bit reads 0.05 LSB at tt.
+- The top plate's share to fixed nodes read 1.51 % at fast_hot (107.7 fF of 7.13 pF), because the 32 links crossed the ring's VSS plate to a bar beyond it. The bar now lies inside the ring with a single exit, which gives 78 fF and 1.10 %.
+- Two mcons of the substrate tie were 0.17 um apart (ct.2, mcon.2) and are now 0.36 um apart.
+
+The planted fault `fault-cdac-layout` moves the bottom unit of the outermost bit 8 column on the left onto the bit 7 column beside it (255 and 129 units). The weight row reads 1.97 to 1.98 LSB on it at every corner. Contrary to the plan, the installed LVS also reports this move (bit 8's merged area 872.74 against 876.16 um^2, 0.39 %, seen with `signoff extract` on a patched copy). The weight row stays the guard, because it bounds the DNL itself, and a move between bits 9 and 8 (0.2 %) was not tried against LVS.
+
+The MIM units' seeded mismatch in sign-off's runs is the combined models' 0.47 % / sqrt(area), about 0.25 % for a unit, rather than the 2.8 % / sqrt(area) of the model card in the kit's reference library. Three samples of the `cdac` bench at tt (`signoff sim` with `--samples 3`, through a configuration that adds the bench to `signoff/urbolt.toml`) give a sigma of 0.015 fF for the kit unit beside the array and 0.03 fF for bit 0, and the schematic array the same. Every mismatch figure of the arrays is therefore for that draw.
+
+### Driver row
+
+The row is 113.2 by 18.0 um. From the bottom it holds the VDD rail with its n-tap and the VDD well with the predriver pfets, the predriver nfets, the VSS rail with the substrate tie, the pull-down nfets, and the pull-ups in their own VREF well with the VREF rail and its n-tap on top. Each output pair shares its poly fingers (bit 9 is 8 fingers of 4 um lvt pull-up over 8 of 0.5 um pull-down). The outputs b9 to b0 leave the top edge on metal 2 at an 11.2 um pitch with bit 9 on the left, and the inputs d9 to d0 enter at the bottom edge.
+
+On the first cut, LVS found bit 8's predriver drawn at 1/2 um against the schematic's 2/4 um, taken from the smaller bits by mistake. The layout's size table now follows the schematic.
+
+With the drawn array as its load, the driver's slowest bits reached 3.29 ns at slow_cold (bit 4 rising) and 3.20 ns at the slow and hot crossing (bit 6 falling), against 3.4 ns, because bit 4's bus now runs the array's width and bit 6 carries its column plate and bus. Bit 4's pull-up went from 1 to 2 um and bit 6's pull-down from 0.42 to 0.84 um, in the schematic and the layout, which gives 2.72 and 2.54 ns on a trial copy. `signoff run signoff/dac_driver.toml` on the drawn driver and array gives 1.79, 2.71 and 1.37 ns at tt, slow_cold and fast_hot, against 1.51, 2.45 and 1.09 ns for the schematic driver into the schematic array, and `make crossing-slow_hot BENCH=dac_driver` gives 2.54 ns at the slow and hot crossing.
+
+### Wires between blocks
+
+`sar_analog_wires` now holds only the runs between blocks, sized from a floor plan in its comments (arrays side by side with the comparator between their top edges, the sampler under it, the drivers under each array and the register below) and from the wire capacitance per length in Magic's sky130A.tech at its typical corner (metal 4 at 1 um about 82 aF/um, metal 3 at 0.3 um about 86 aF/um). Each top plate carries 10.2 fF for its 125 um run on metal 4 (the P run is made as long as the N run, which goes round the comparator's top edge to reach its input). `sample` carries 8.1 fF, `comp_clk` 10.2 fF, and q and qn 8.8 fF each. The bottom-plate estimates went, because the driver outputs climb only 2 to 12 um to their buses (at most about 1 fF on bit 9's 4 pF). With the comparator of the last release, the new wires alone took the converter at tt from 0.43 to 0.41 LSB and from 4.46 to 4.06 % gain error, on the schematic arrays.
+
+## Comparator latch redrawn
+
+The first drawing routed every latch net on long metal 2 tracks through the block's channels, which put about 15 fF on each latch node and took the extracted decision to 3.55 ns at slow_cold against 0.90 ns on the schematic. The latch part of `layout/sar_comparator.py` is now drawn in three rows under the preamp's gate channel, while the preamp's pair, loads, delay devices and band-limit capacitors stay as they were. The latch tail and pair share one lvt diffusion (16 fingers of 4 um: tail, six pair fingers and tail on each side), each p-channel device sits above the n-channel device that shares its drain, one NAND of the SR latch stands at each end, and the clock buffers sit on the centre line below the rows in a well of their own. Apart from the buffers the latch is a mirror image with the two sides exchanged. q and qn cross in a channel of their own below everything else. The block is 48.9 by 49.2 um (was 65.4 by 49.2).
+
+Extracted wiring on the latch nodes is now 7.7 and 7.8 fF on the pair drains, 7.1 and 7.3 fF on the latch outputs and 4.7 fF on each SR input. clkd carries 20.5 fF, which is common mode, because it runs out to the tail gates at both ends.
+
+Figures on the extracted comparator (`signoff sim signoff/urbolt.toml BENCH --corner CORNER`, and `make crossing-slow_hot BENCH=comparator_delay`):
+
+| figure | tt | slow_cold | fast_hot | slow_hot | before |
+|---|---|---|---|---|---|
+| decision delay at 1 mV (ns) | 1.06 | 2.43 | 0.81 | 1.53 | 1.55 / 3.55 / 1.18, slow_hot 2.24 |
+| kickback (uV), drawn arrays | 35.2 | 17.4 | 52.2 | | 44.9 / 30.2 / 55.2 on schematic arrays |
+| offset, nominal matching (mV) | -0.17 | -0.34 | -0.07 | | -0.46 at tt |
+| offset sigma, 30 samples (mV) | 2.06 | | | | 2.87 |
+
+`signoff/comparator.toml` now also holds the drawn comparator's delay at 3.0 ns at every corner, 25 % under the specification's 4 ns.
+
+Failures met on the way, each on the extracted comparator:
+- The first compact version had the SR latch at the left end, the buffers at the right and clkd on the level beside the preamp's outp. Its delay passed (2.33 ns at slow_cold), but its offset at nominal matching was +0.62 mV at tt (+0.40 at slow_cold, +0.73 at fast_hot), from 1.36 fF of clkd on outp against 0.27 fF on outn, and one-sided resetn, setn and clock wiring.
+- With clkd moved beside outn, the offset went to -1.32 mV and the drawn comparator's delay bench, whose -1 mV decision then never came, failed with "expected one fall of the decision". Copies of the extracted netlist with each mirrored pair of coupling capacitors averaged brought the offset to 0.01 mV, so all of it was wiring. The offset moves about 1.4 mV per fF of clkd on the preamp or latch outputs, and about 3 mV per fF of resetn, vss or q on the latch outputs.
+- With clkd on a far level the row still failed at slow_cold, because the buffers and the SR latch still stood at opposite ends.
+- A fully mirrored plan with one clkd spine on the centre line put 1.4 fF of clkd on each latch output and gave 2.94 ns at slow_cold, too close to 3 ns. Taking clkd to both ends fixed it.
+- With q and qn crossing in the latch's own channels the offset was -0.65 mV at tt and the delay row failed at slow_cold, because q lay nearer outn_sa than qn lay to outp_sa. Their crossing now has its own channel, which gives -0.17, -0.34 and -0.07 mV.
+- That new channel first had no device pins, so no tracks were drawn and both DRC (metal 3 area) and LVS failed. Its tracks are now drawn explicitly.
+
+What remains unbalanced is about 0.11 fF between each pair drain and the opposite latch output, and about 0.12 fF of VDD and of VSS on the latch outputs, in opposite directions.
+
+## Converter on the drawn blocks
+
+The converter benches were run on the same tree twice: with the arrays and drivers extracted (`signoff run signoff/urbolt.toml`), and with both left as schematics through a copy of the configuration without their layout keys (`signoff sim` of `converter`, `front_end` and `model`). The comparator is the redrawn extraction in both, and the wires are the new estimates.
+
+| figure | schematic arrays, tt / slow_cold / fast_hot | drawn arrays, tt / slow_cold / fast_hot |
+|---|---|---|
+| codes from their best-fit line (LSB) | 0.41 / 0.43 / 0.71 | 0.82 / 0.46 / 0.71 |
+| gain error (%) | 4.06 / 2.90 / 5.23 | 4.72 / 3.40 / 6.01 |
+| top-plate attenuation of the DAC step | 0.9673 / 0.9777 / 0.9522 | 0.9608 / 0.9717 / 0.9455 |
+| front-end transfer at balance (LSB) | 0.31 / 0.35 / 0.43 | 0.37 / 0.33 / 0.39 |
+| model SNDR, 1024 frames with noise (dB) | 59.80 / 59.25 / 59.02 | 59.98 / 59.17 / 59.14 |
+
+The drawn array's wiring adds about 78 fF to fixed nodes on each top plate, so the attenuation falls by about 0.7 % and the gain error rises by about the same. At fast_hot the full scale VREF / (1 + k) is 1.0 V / 1.0601 = 0.943 V, above the 0.92 V that the sine's peak needs. The tt codes read 0.82 LSB from their line because the code of the third input (310) lies 0.82 LSB under it, while the other seven sit within 0.25 LSB. That is one input landing next to a transition on the held transfer's bow, well inside the 2 LSB row. With the kit mismatch drawn, four of the five `converter_mismatch` samples give codes exactly on a line and the fifth 0.61 LSB.
+
+Other rows on the drawn arrays in the same sign-off run: kickback 35.2 / 17.4 / 52.2 uV, power 0.186 mW at tt, sampler HD3 -67.4 dBc at slow_cold (worst), agreement 0 LSB at every corner.
+
+### Transistor sine
+
+`make sine CORNER=C FRAMES=128 SEGMENT=64` on the drawn arrays and drivers with the redrawn comparator:
+
+| corner | SNDR (dB) | SFDR (dB) | THD (dB) | HD3 (dBc) | ENOB | codes |
+|---|---|---|---|---|---|---|
+| tt | 59.97 | 65.37 | -64.40 | -65.37 | 9.67 | 30 to 994 |
+| slow_cold | 58.65 | 62.29 | -61.61 | -62.29 | 9.45 | 36 to 988 |
+| fast_hot | 59.80 | 63.61 | -63.25 | -63.61 | 9.64 | 24 to 999 |
+
+No code reaches 0 or 1023. The last release, with the schematic arrays, the first comparator drawing and the old wire estimates, gave 60.28, 59.27 and 59.33 dB on the same record, so slow_cold lost 0.6 dB and fast_hot gained 0.5 dB. The 60 dB target stays missed at every corner and is listed.
+
+The 1024-frame record at slow_cold on the drawn blocks (`make sine CORNER=slow_cold FRAMES=1024 SEGMENT=128`, eight segments at once, about 24 minutes wall) reads SNDR 59.09 dB, SFDR 63.11 dB, THD -62.95 dB, HD3 -63.11 dBc and ENOB 9.52, with codes from 35 to 988, against 59.06 dB on the last release's tree. The 128-frame figure at this corner reads 0.4 dB lower than the long record, within the spread that DR15 expects of a short noise-free record.
+
+## Static linearity
+
+`make linearity` runs the model on a slow ramp with its noise off, with every parameter from block runs at tt on the extracted comparator, arrays and drivers: nominal, and the five seeded samples of the mismatch draw (`make linearity WORKERS=2`, on this tree). Each run converts 20480 frames from -1.0 to +1.0 V, about 19.1 hits a code, so a code's width is resolved to about 0.05 LSB.
+
+| run | DNL min / max (LSB) | worst code | INL endpoint (LSB) | INL best fit (LSB) | missing codes |
+|---|---|---|---|---|---|
+| nominal | -0.058 / +0.047 | 32 | -0.411 | +0.331 | none |
+| sample 1 | -0.058 / +0.047 | 31 | -0.412 | +0.357 | none |
+| sample 2 | -0.110 / +0.047 | 511 | -0.453 | +0.354 | none |
+| sample 3 | -0.058 / +0.047 | 31 | -0.423 | -0.355 | none |
+| sample 4 | -0.058 / +0.047 | 32 | +0.427 | +0.337 | none |
+| sample 5 | -0.058 / +0.047 | 31 | +0.401 | -0.321 | none |
+
+Most of the DNL is the histogram's own rounding at 19 hits a code. Only sample 2's -0.11 LSB at code 511, the MSB transition, is a mismatch step. The INL has the S shape of the front end's held transfer (the `front_end` residual that the model takes, about 0.37 LSB at tt), so it is set by the sampler rather than by the arrays. The mismatch samples move the weights little, because the kit's combined models that sign-off simulates give the MIM unit a mismatch of 0.47 % / sqrt(area), about 0.25 % for the 1.85 um unit (a sigma of 0.015 fF in three `cdac` samples), not the 1.5 % of the model card in the kit's reference library. A first set on the schematic arrays, with the first version of the compact latch, gave DNL -0.012 / +0.040 LSB and INL +0.380 (endpoint) and +0.315 (best fit) at nominal, and INL of 0.37 to 0.41 (endpoint) and 0.30 to 0.34 LSB (best fit) over the samples, with no missing code.
+
+A run takes about 250 s wall and 290 CPU s with two block runs at once (the block runs about 115 CPU s and the Icarus ramp about 140 s), and the whole target took 1502 s wall and 1745 CPU s.
+
 ## CPU time per bench
 
 User plus system seconds of one `signoff sim` at tt on this machine, with other runs sharing it, which can double a figure.
 
 | bench | CPU at tt |
 |---|---|
-| converter | 95 to 155 s |
+| converter | 95 to 155 s, and 43 s on the drawn arrays and drivers with the redrawn comparator |
 | converter_mismatch | about 74 s a sample, 5 samples |
 | power | 385 s on the first cut, 740 s with the extracted comparator, 653 s with the Yosys netlist of the register |
 | front_end | 95 s |
@@ -154,12 +272,16 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 | dac_driver | 14 to 18 s |
 | preamp | 1.4 s, three temperatures a corner |
 | gate_charge | 2 s |
-| model | 250 to 295 s a corner, its block runs three at a time |
+| model | 250 to 295 s a corner, its block runs three at a time, and 168 s at tt on the drawn arrays |
 | agreement | about 360 s a corner, the converter deck included |
 | logic | about 5 s |
 | flow | 200 to 255 s, the flow on two cores |
-| `signoff run signoff/comparator.toml` | 44 s in all (16 s wall), with DRC, LVS, extraction and the fault |
-| `make sine FRAMES=128` | about 1230 s at one corner |
+| `signoff run signoff/comparator.toml` | 44 s in all (16 s wall), with DRC, LVS, extraction and the fault; 26 s (9.4 s wall) for the redrawn latch |
+| cdac | 0.2 s a corner |
+| `signoff run signoff/cdac.toml` | about 6 s wall, of which Magic's extraction 0.5 s, KLayout's DRC 3.1 s, Magic's DRC 0.8 s and LVS 0.8 s |
+| `signoff run signoff/dac_driver.toml` | 57 s (21 s wall), with the drawn array as its load |
+| linearity | about 290 s a run, two block runs at once |
+| `make sine FRAMES=128` | about 1230 s at one corner, about 10 minutes wall as two segments of 64 frames |
 | `make gmid` | 42 s |
 
 The whole of `.ci/run` on a clean clone with every bench above that has a row took 23.5 minutes wall and 135 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took about 18 minutes for its rows and 4 minutes for its three planted faults.
