@@ -26,10 +26,15 @@ set_input_delay -min $half_period -clock clk [get_ports comp]
 set_input_delay -max [expr {0.2 * $period}] -clock clk [get_ports rst_n]
 set_input_delay -min 0 -clock clk [get_ports rst_n]
 
-# array controls
+# calibration request
+# CAL comes from the host at any time and only reaches its two-flop synchroniser.
+set_false_path -from [get_ports cal]
+
+# array controls, shorting switch and trim
 # The bottom plates settle in the high half, so the controls must switch
-# within 5 ns of the rising edge.
-set array_controls [get_ports {sample dp[*] dn[*]}]
+# within 5 ns of the rising edge. The trim lines and the shorting switch are
+# held to the same edge, because a decision follows in the low half.
+set array_controls [get_ports {sample dp[*] dn[*] cal_short trim[*] trim_half}]
 set_output_delay -max [expr {$period - 5.0}] -clock clk $array_controls
 set_output_delay -min 0 -clock clk $array_controls
 

@@ -9,7 +9,7 @@ rtl: $(RTL_BUILD)/sar_logic_cosim.vvp $(RTL_BUILD)/sar_logic_gates.sp
 
 $(RTL_BUILD)/sar_logic_cosim.vvp: rtl/sar_logic.sv benches/sar_logic_cosim.sv
 	mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -s sar_logic_cosim -o $@ $^
 
 $(RTL_BUILD)/tt.lib: $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 	mkdir -p $(RTL_BUILD)

@@ -1,4 +1,4 @@
-// Self-checking testbench of the register driving the real-number model
+// Self-checking testbench of the register's conversions on the real-number model
 
 `timescale 1ns / 1ps
 
@@ -9,40 +9,52 @@ module sar_logic_tb;
   localparam real LSB = 2.0 * VREF / 1024.0;
   localparam int RANDOM_FRAMES = 256;
   localparam int SHOWN_FAILURES = 20;
+  localparam int MAX_CYCLES = 16 * 400;
   localparam logic [9:0] START_CODE = 10'b10_0000_0000;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
+  logic cal = 1'b0;
   logic comp;
   logic sample;
   logic comp_clk;
+  logic cal_short;
   logic [9:0] dp;
   logic [9:0] dn;
   logic [9:0] dout;
   logic dvalid;
+  logic [5:0] trim;
+  logic trim_half;
   real vinp = 0.9;
   real vinn = 0.9;
 
   sar_logic register (
-      .clk     (clk),
-      .rst_n   (rst_n),
-      .comp    (comp),
-      .sample  (sample),
-      .comp_clk(comp_clk),
-      .dp      (dp),
-      .dn      (dn),
-      .dout    (dout),
-      .dvalid  (dvalid)
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .cal      (cal),
+      .comp     (comp),
+      .sample   (sample),
+      .comp_clk (comp_clk),
+      .cal_short(cal_short),
+      .dp       (dp),
+      .dn       (dn),
+      .dout     (dout),
+      .dvalid   (dvalid),
+      .trim     (trim),
+      .trim_half(trim_half)
   );
 
   sar_adc_model model (
-      .vinp    (vinp),
-      .vinn    (vinn),
-      .sample  (sample),
-      .comp_clk(comp_clk),
-      .dp      (dp),
-      .dn      (dn),
-      .comp    (comp)
+      .vinp     (vinp),
+      .vinn     (vinn),
+      .sample   (sample),
+      .comp_clk (comp_clk),
+      .cal_short(cal_short),
+      .trim     (trim),
+      .trim_half(trim_half),
+      .dp       (dp),
+      .dn       (dn),
+      .comp     (comp)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -54,6 +66,7 @@ module sar_logic_tb;
   event cycle_started;
   logic [9:0] decisions;
   logic [9:0] last_code = '0;
+  logic [5:0] held_trim;
 
   task automatic fail(input string what);
     failures++;
@@ -92,8 +105,16 @@ module sar_logic_tb;
     if (dn !== n) fail($sformatf("dn %b, expected %b", dn, n));
   endtask
 
+  // calibration lines stay put while converting
+  task automatic check_trim();
+    if (cal_short !== 1'b0) fail($sformatf("cal_short %b while converting", cal_short));
+    if (trim_half !== 1'b0) fail($sformatf("trim_half %b while converting", trim_half));
+    if (trim !== held_trim) fail($sformatf("trim %0d moved from %0d while converting", trim, held_trim));
+  endtask
+
   task automatic check_high_half();
     check_controls();
+    check_trim();
     if (sample !== (cycle <= 3)) fail($sformatf("sample %b in the high half", sample));
     if (comp_clk !== 1'b1) fail($sformatf("comp_clk %b in the high half", comp_clk));
     if (dvalid !== (cycle == 14)) fail($sformatf("dvalid %b", dvalid));
@@ -106,6 +127,7 @@ module sar_logic_tb;
 
   task automatic check_low_half();
     check_controls();
+    check_trim();
     if (sample !== (cycle <= 3)) fail($sformatf("sample %b in the low half", sample));
     if (comp_clk !== !(cycle >= 4 && cycle <= 13)) fail($sformatf("comp_clk %b in the low half", comp_clk));
     if (dvalid !== (cycle == 14)) fail($sformatf("dvalid %b in the low half", dvalid));
@@ -152,7 +174,7 @@ module sar_logic_tb;
 
   always @(posedge clk) last_rise = $realtime;
 
-  always @(sample or dp or dn or dout or dvalid) begin
+  always @(sample or dp or dn or dout or dvalid or cal_short or trim or trim_half) begin
     if (running && $realtime != last_rise) fail("a registered output moved away from a rising CLK edge");
   end
 
@@ -171,9 +193,15 @@ module sar_logic_tb;
     if (!$value$plusargs("model_params=%s", params)) $fatal(1, "model_params not given");
     $timeformat(-9, 3, " ns", 0);
 
-    // reset released in the low half of cycle 0
+    // Reset is released in the low half of cycle 0, and conversion frame 0 starts
+    // where sample rises after the calibration frames.
     repeat (3) @(posedge clk);
     #(PERIOD * 0.75) rst_n = 1'b1;
+    @(negedge sample);
+    @(posedge sample);
+    @(negedge clk);
+    if ($isunknown(trim)) fail("trim unknown after calibration");
+    held_trim = trim;
     running = 1'b1;
 
     // full scale and over range
@@ -200,6 +228,12 @@ module sar_logic_tb;
     $display("%0d frames checked", frames);
     $display("failures = %0d", failures);
     $finish;
+  end
+
+  // A register that stops converting ends the run with a failure.
+  initial begin
+    repeat (MAX_CYCLES) @(posedge clk);
+    $fatal(1, "testbench ran past %0d cycles", MAX_CYCLES);
   end
 
 endmodule

@@ -1,4 +1,4 @@
-"""Register testbench on the model and reset test, both in Icarus."""
+"""Register testbenches in Icarus: conversions on the model, calibration, and reset."""
 
 import argparse
 import os
@@ -9,6 +9,7 @@ from pathlib import Path
 
 REGISTER = "rtl/sar_logic.sv"
 BENCH = ["model/sar_adc_model.sv", "rtl/sar_logic_tb.sv"]
+CALIBRATION = ["rtl/sar_logic_cal_tb.sv"]
 RESET = ["rtl/sar_logic_reset_tb.sv"]
 MODEL_PARAMS = "tests/cases/model_ideal.params"
 MODEL_SEED = 1
@@ -58,8 +59,9 @@ def main(argv=None):
             raise RuntimeError(f"{MODEL_PARAMS} is missing")
         bench = simulate(root, work, "bench", [REGISTER, *BENCH],
                          [f"+model_params={params}", f"+model_seed={MODEL_SEED}", "+model_noise=0"])
+        calibration = simulate(root, work, "calibration", [REGISTER, *CALIBRATION])
         reset = simulate(root, work, "reset", [REGISTER, *RESET])
-        failures = read_count(bench, "failures") + read_count(reset, "failures")
+        failures = sum(read_count(log, "failures") for log in (bench, calibration, reset))
         unknown_outputs = read_count(reset, "unknown_outputs")
     except (RuntimeError, ValueError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
