@@ -31,9 +31,21 @@ vclk clkin 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
 xclkn comp_clk clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xclkp comp_clk clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* device under test
+* trim at its middle code
+.param trim_code = 32
+.param trim_half = 0
+vtrim5 trim5 0 {vdd * floor(trim_code / 32)}
+vtrim4 trim4 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+vtrimhalf trim_half 0 {vdd * trim_half}
+
+* device under test, shorting switch open
 .include $ROOT/cells/sar_comparator.sp
-xcomp topp topn comp_clk 0 tail q qn vdd 0 sar_comparator
+xcomp topp topn comp_clk 0 0 ibias tail trim5 trim4 trim3 trim2 trim1 trim0 trim_half
++ q qn vdd 0 sar_comparator
 
 * register input load, two sky130 flip-flop D pins
 xloadn vdd q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26

@@ -16,15 +16,27 @@ rsrcn srcn topn 1k noisy=0
 xtopp topp 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 xtopn topn 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
+* trim at its middle code
+.param trim_code = 32
+.param trim_half = 0
+vtrim5 trim5 0 {vdd * floor(trim_code / 32)}
+vtrim4 trim4 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+vtrimhalf trim_half 0 {vdd * trim_half}
+
 * preamp, loaded by the real latch, held in reset
 * The comparator's blocks are placed one by one with a bench copy of their wiring, because
 * the noise row is judged on the schematic while the drawn comparator is extracted.
 vhold holdin 0 0
 xholdn comp_clk holdin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xholdp comp_clk holdin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpreamp topp topn outp outn tail 0 vdd 0 sar_preamp
+xpreamp topp topn outp outn tail 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 trim_half vdd 0 sar_preamp
 xlatch outp outn comp_clk setn resetn vdd 0 sar_strongarm
 xhold setn resetn q qn vdd 0 sar_srlatch
+xshort topp topn 0 vdd 0 sar_short
 
 * wiring between the blocks, preamp to latch about 40 um of metal 2 a side
 xwirep outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5

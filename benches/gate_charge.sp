@@ -16,11 +16,22 @@ rsrcn srcn topn 1k
 vgatep topp gatep 0
 vgaten topn gaten 0
 
+* trim at its middle code
+.param trim_code = 32
+.param trim_half = 0
+vtrim5 trim5 0 {vdd * floor(trim_code / 32)}
+vtrim4 trim4 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+vtrimhalf trim_half 0 {vdd * trim_half}
+
 * preamp as it is at the hold, tail pulled up
 * The charge that counts is the one frozen when the switches open. At balance the pair's
 * charge is the same for every code, so only the nonlinear part of this one is an error.
 xbias ibias tail vdd 0 sar_bias
-xpreamp gatep gaten outp outn tail vdd vdd 0 sar_preamp
+xpreamp gatep gaten outp outn tail vdd ibias trim5 trim4 trim3 trim2 trim1 trim0 trim_half vdd 0 sar_preamp
 
 * latch held in reset
 xlatch outp outn vdd setn resetn vdd 0 sar_strongarm

@@ -23,14 +23,26 @@ vclk clkin 0 pulse(0 {vdd} 281.25n 100p 100p 31.15n 1u)
 xclkn comp_clk clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xclkp comp_clk clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* sampler, both arrays at the start code, comparator
+* trim at its middle code
+.param trim_code = 32
+.param trim_half = 0
+vtrim5 trim5 0 {vdd * floor(trim_code / 32)}
+vtrim4 trim4 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+vtrimhalf trim_half 0 {vdd * trim_half}
+
+* sampler, both arrays at the start code, comparator with its shorting switch open
 xsampler vinp vinn topp topn sample vdd 0 sar_sampler
 xdacp topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 0 sar_cdac
 xdacn topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 sar_cdac
 xdrvp vdd 0 0 0 0 0 0 0 0 0 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 sar_dac_driver
 xdrvn vdd 0 0 0 0 0 0 0 0 0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 sar_dac_driver
 .include $ROOT/cells/sar_comparator.sp
-xcomp topp topn comp_clk sample tail q qn vdd 0 sar_comparator
+xcomp topp topn comp_clk sample 0 ibias tail trim5 trim4 trim3 trim2 trim1 trim0 trim_half
++ q qn vdd 0 sar_comparator
 
 * estimated wire loads of the analog core
 .include $ROOT/cells/sar_analog.sp

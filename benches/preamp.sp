@@ -19,9 +19,20 @@ xtopn topn 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 vgatep topp gatep 0
 vtail tail sink 0
 
+* trim at its middle code
+.param trim_code = 32
+.param trim_half = 0
+vtrim5 trim5 0 {vdd * floor(trim_code / 32)}
+vtrim4 trim4 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+vtrimhalf trim_half 0 {vdd * trim_half}
+
 * device under test
 xbias ibias sink vdd 0 sar_bias
-xpreamp gatep topn outp outn tail 0 vdd 0 sar_preamp
+xpreamp gatep topn outp outn tail 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 trim_half vdd 0 sar_preamp
 
 * latch held in reset
 xlatch outp outn vdd setn resetn vdd 0 sar_strongarm

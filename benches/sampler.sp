@@ -54,6 +54,17 @@ vsample sample_src 0 pwl(0 {vdd} 135n {vdd} 135.2n 0 170n 0 170.2n {vdd} 290n {v
 + 3425.2n {vdd} 3545n {vdd} 3545.2n 0 3685n 0 3685.2n {vdd})
 rsample sample_src sample 1k
 
+* trim at its middle code
+.param trim_code = 32
+.param trim_half = 0
+vtrim5 trim5 0 {vdd * floor(trim_code / 32)}
+vtrim4 trim4 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+vtrimhalf trim_half 0 {vdd * trim_half}
+
 * sampler into both arrays at the start code and the comparator held in reset
 * The preamp's sample pin is held high, so its tail stays off and its pair's gate charge stays
 * linear through the holds. The charge the pair takes once it conducts belongs to front_end.
@@ -63,7 +74,8 @@ xdacn topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 sar_cdac
 xdrvp vdd 0 0 0 0 0 0 0 0 0 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 sar_dac_driver
 xdrvn vdd 0 0 0 0 0 0 0 0 0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 sar_dac_driver
 .include $ROOT/cells/sar_comparator.sp
-xcomp topp topn vdd vdd tail q qn vdd 0 sar_comparator
+xcomp topp topn vdd vdd 0 ibias tail trim5 trim4 trim3 trim2 trim1 trim0 trim_half
++ q qn vdd 0 sar_comparator
 
 * estimated wire loads of the analog core
 .include $ROOT/cells/sar_analog.sp

@@ -1,5 +1,6 @@
 * Urbolt analog core
 .subckt sar_analog vinp vinn vref ibias sample comp_clk
++ cal_short trim5 trim4 trim3 trim2 trim1 trim0 trim_half
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 q vdd vss
 
@@ -13,7 +14,8 @@ xdrvn dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn
 
 * comparator
 xbias ibias tail vdd vss sar_bias
-xcomp topp topn comp_clk sample tail q qn vdd vss sar_comparator
+xcomp topp topn comp_clk sample cal_short ibias tail trim5 trim4 trim3 trim2 trim1 trim0 trim_half
++ q qn vdd vss sar_comparator
 
 xwires topp topn bp9 bp8 bn9 bn8 sample comp_clk q qn vss sar_analog_wires
 .ends
@@ -24,7 +26,7 @@ xwires topp topn bp9 bp8 bn9 bn8 sample comp_clk q qn vss sar_analog_wires
 * capacitance (2.0 fF/um^2 and 0.19 fF/um of edge at tt). Lengths come from this
 * floor plan (um, origin at the lower left of the P driver row):
 *   P drivers 0..113 x 0..18, P array 0..115 x 20..135
-*   comparator 115..180 x 86..135, sampler 117..178 x 50..84 under it
+*   comparator 117..177 x 81..135, sampler 117..178 x 46..80 under it
 *   N array 180..295 x 20..135, N drivers 182..295 x 0..18
 *   register 101..193 x -97..-5, its pins on its top edge
 * Wire capacitance to substrate is from Magic's sky130A.tech (typical corner):
@@ -50,6 +52,9 @@ xtopn topn vss sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 * comp_clk 119 um to the clock pin on the comparator's right side, 10.2 fF
 xsample sample vss sky130_fd_pr__cap_mim_m3_1 w=1.83 l=1.83
 xcompclk comp_clk vss sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+
+* The calibration lines (cal_short, trim_half, TRIM) run beside the clock lines but hold
+* still while converting, so their load is left out.
 
 * decision on metal 3, 103 um from the comparator down to the register, 8.8 fF;
 * qn runs beside q so the latch stays balanced

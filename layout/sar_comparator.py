@@ -14,7 +14,8 @@ from drawing import IMPLANT_CLOSE, Drawing, nm
 # spacing of conductors that carry different nets (um)
 SPACING = {"poly": 0.21, "li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
 
-PORTS = ["inp", "inn", "clk", "sample", "tail", "q", "qn", "vdd", "vss"]
+PORTS = ["inp", "inn", "clk", "sample", "cal_short", "nbias", "tail", "trim5", "trim4", "trim3", "trim2",
+         "trim1", "trim0", "trim_half", "q", "qn", "vdd", "vss"]
 
 # device rules in use (um)
 STRIP = 0.31        # source or drain strip between gates
@@ -27,6 +28,19 @@ TRACK = 0.32        # metal 2 track width
 SPINE = 0.4         # metal 3 spine width
 GAP = 0.8           # diffusion to diffusion
 LVT_GAP = 1.0
+
+# trim units: two 0.42/5 devices a column, drain strip in the middle
+UNIT_W = 0.42
+UNIT_L = 5
+UNIT_PITCH = 0.69   # diffusion spacing 0.27
+DIODE_UNITS = 8     # local diode of the trim reference
+
+# trim reference stack and turnaround
+REFERENCE_W = 7
+REFERENCE_L = 2
+TURNAROUND_W = 3.3
+TURNAROUND_L = 4
+PLATE_BOTTOM = 36.2
 
 
 class Channel:
@@ -328,8 +342,11 @@ def draw():
     draw_latch(block, x, y_pmos)
 
     # band-limit capacitors over the routing, on a shared vss plate
+    # The plate reaches past the capacitors to cover the trim units below it and their vss ties.
+    # The diode columns push the unit array left, so that its right end stays clear of the switches.
     plate = 36.8
-    block.box("met3", 0, plate, 21.6, plate + 10.5, "vss")
+    x_units = 1.0 - DIODE_UNITS * UNIT_PITCH
+    block.box("met3", x_units - 1.4, PLATE_BOTTOM, 21.6, 47.5, "vss")
     block.mim(0.3, plate + 0.3, 9.9, "outn")
     block.mim(11.4, plate + 0.3, 9.9, "outp")
     for net in ("outn", "outp"):
@@ -348,6 +365,10 @@ def draw():
     block.box("met2", x_vss - 0.16, 34.2, x_vss + 0.76, 34.6, "vss")
     block.box("met2", x_vss + 0.44, 34.2, x_vss + 0.76, plate + 1.3, "vss")
     block.square("via2", x_vss + 0.6, plate + 1.1, 0.2)
+
+    draw_short(block, -0.3)
+    draw_trim(block, x_units, 36.4, 24.4)
+    draw_reference(block, -7.5, 35.2)
 
     # ports
     for net in ["inp", "inn", "sample", "tail"]:
@@ -499,6 +520,249 @@ def draw_latch(block, x, top):
         block.reach(channel, net, 2 * centre - spine_vss)
 
     block.well_group = "preamp"
+
+
+def draw_short(block, right):
+    """Calibration short left of the input spines, the pfet above the input levels and the nfet below.
+
+    Each side of the transmission gate is one finger with inp on one strip and inn on the
+    other, so the two inputs see the same diffusion."""
+    nwell_bottom = 13.3
+    block.channel("short_drains", 10.7, PITCH, ["inn", "inp", "cal_short_b", "vss", "vdd"], local=True)
+    block.channel("short_gates_p", nwell_bottom + 6 + 0.7, PITCH, ["cal_short_b", "cal_short"], local=True)
+    block.channel("short_gates_n", 5.6, -PITCH, ["cal_short"], local=True)
+
+    # transmission gate, then the inverter and the taps further out
+    # The pfet sits left of the nfet, so that their strips keep the via spacing on the
+    # shared input levels.
+    switch_n = right - 2 * STRIP - 0.15
+    switch_p = switch_n - 0.4 - STRIP - 0.35 - STRIP / 2
+    block.well_group = "short"
+    block.mos("p", switch_p, nwell_bottom, 6, 0.35, ["inp", "inn"], ["cal_short_b"],
+              "short_gates_p", "short_drains", lvt=True)
+    inverter_p = switch_p - LVT_GAP - 2 * STRIP - 0.15
+    block.mos("p", inverter_p, nwell_bottom, 0.84, 0.15, ["cal_short_b", "vdd"], ["cal_short"],
+              "short_gates_p", "short_drains")
+    well_tap = inverter_p - GAP - 0.41
+    block.tap("n", well_tap, nwell_bottom, nwell_bottom + 6, "vdd", "short_drains")
+    block.well_group = "preamp"
+
+    top_n = 10.1
+    block.mos("n", switch_n, top_n - 3, 3, 0.15, ["inp", "inn"], ["cal_short"],
+              "short_gates_n", "short_drains", lvt=True)
+    block.mos("n", inverter_p, top_n - 0.42, 0.42, 0.15, ["cal_short_b", "vss"], ["cal_short"],
+              "short_gates_n", "short_drains")
+    block.tap("p", well_tap, top_n - 3, top_n, "vss", "short_drains")
+
+    # The input levels are those of the pair's lower gate channel, so the tracks run on into
+    # it, and vss meets the pair's vss track the same way.
+    block.reach("short_drains", "inp", block.spine_x("inp"))
+    block.reach("short_drains", "inn", block.spine_x("inn"))
+    block.reach("short_drains", "vss", block.channels["pair_mid_low"].xs["vss"][0])
+
+    # gate spines and the supply from the preamp's vdd track
+    left = well_tap - 0.6
+    block.spine("cal_short", left, ["short_gates_p", "short_gates_n"])
+    block.spine("cal_short_b", left - 0.8, ["short_gates_p", "short_drains"])
+    block.spine("vdd", left - 1.6, ["short_drains", "drains_p", "reference"])
+    block.label("cal_short", "met3", left, block.channels["short_gates_n"].y["cal_short"])
+
+
+def unit_order():
+    """Drain of every unit column, left to right.
+
+    Units of each bit sit symmetrically about the array's middle, where the unit below
+    the middle code and the bit 0 unit are. The local diode's columns are split between
+    the two ends, and the half unit is last."""
+    side = [4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4]
+    diode = ["trim_bias"] * (DIODE_UNITS // 2)
+    return (diode + [f"bit{bit}" for bit in side] + ["lower", "bit0"] + [f"bit{bit}" for bit in side]
+            + diode + ["half"])
+
+
+def trim_units(block, x, y, order):
+    """Unit columns, each two devices under a pair of poly bands that share a drain strip.
+
+    order names each column's drain. Both outer strips are vss, joined along the array by
+    local interconnect. The half unit, last in order, has its lower device only."""
+    top = y + 3 * STRIP + 2 * UNIT_L
+    middle = y + STRIP + UNIT_L
+    full = len(order) - 1
+    right = x + (full - 1) * UNIT_PITCH + UNIT_W
+    for index, net in enumerate(order):
+        left = x + index * UNIT_PITCH
+        centre = left + UNIT_W / 2
+        block.box("diff", left, y, left + UNIT_W, top if index < full else middle + STRIP)
+        low, high = block.column(centre, middle, middle + STRIP, net, 0.06)
+        block.drop(centre, low, high, net, "trim_drains")
+    block.box("nsdm", x - IMPLANT, y - IMPLANT, right + UNIT_PITCH + IMPLANT, top + IMPLANT)
+
+    # gates, one band a device row, contacted at the left end
+    contact = x - 0.5
+    for name, bottom, end in (("trim_band_low", y + STRIP, right + UNIT_PITCH),
+                              ("trim_band_high", middle + STRIP, right)):
+        block.box("poly", contact - 0.135, bottom, end + ENDCAP, bottom + UNIT_L, "trim_bias")
+        centre = bottom + UNIT_L / 2
+        block.channel(name, centre, PITCH, ["trim_bias"], local=True)
+        block.gate_stack(contact, centre, "trim_bias")
+        block.channels[name].xs["trim_bias"].append(contact)
+
+    # outer strips on vss, tied to the plate above at the left end
+    tie = x - 1.2
+    for bottom, columns in ((y, len(order)), (top - STRIP, full)):
+        centre = bottom + STRIP / 2
+        for index in range(columns):
+            block.square("licon", x + index * UNIT_PITCH + UNIT_W / 2, centre, 0.17)
+        last = x + (columns - 1) * UNIT_PITCH + UNIT_W / 2
+        block.box("li", tie - 0.085, centre - 0.085, last + 0.165, centre + 0.085, "vss")
+        block.square("mcon", tie, centre, 0.17)
+        block.square("met1", tie, centre, 0.32, "vss")
+        block.square("via", tie, centre, 0.15)
+        block.box("met2", tie - 0.2, centre - 0.16, tie + 0.2, centre + 0.16, "vss")
+        block.square("via2", tie, centre, 0.2)
+
+    # substrate tap along the bottom, on the lower strip's tie
+    tap_top = y - 0.27 - 0.1
+    tap_bottom = tap_top - 0.41
+    block.box("tap", tie - 0.205, tap_bottom, right + UNIT_PITCH, tap_top)
+    block.box("psdm", tie - 0.205 - IMPLANT, tap_bottom - IMPLANT, right + UNIT_PITCH + IMPLANT, tap_top + IMPLANT)
+    centre = (tap_bottom + tap_top) / 2
+    count = int((right + UNIT_PITCH - tie - 0.3) / 0.34) + 1
+    for index in range(count):
+        block.square("licon", tie + index * 0.34, centre, 0.17)
+    block.box("li", tie - 0.165, centre - 0.085, tie + (count - 1) * 0.34 + 0.165, centre + 0.085, "vss")
+    block.box("li", tie - 0.085, centre, tie + 0.085, y + STRIP / 2, "vss")
+
+
+def draw_reference(block, x, top):
+    """Trim reference left of the input pair and under the unit array, the series stack
+    above the turnaround pair with one channel between them.
+
+    The stack's gates end on the channel's upper level and the turnaround's a level
+    further down, because both poly runs cross the same span."""
+    stack_y = top - REFERENCE_W
+    block.channel("reference", stack_y - 0.6, -PITCH, ["nbias", "trim_bias", "ref_top", "vdd"], local=True)
+    turnaround_top = block.level("reference", "vdd") - 0.6
+
+    # stack, drain on the left, uncontacted strips between its gates
+    right = block.mos("n", x, stack_y, REFERENCE_W, REFERENCE_L, ["ref_top", None, None, None],
+                      ["nbias"] * 3, "reference", "reference")
+    block.label("nbias", "met2", x + 2 * STRIP + 1.5 * REFERENCE_L, block.level("reference", "nbias"))
+
+    # source strip straight up to the plate over the units
+    source = right - STRIP / 2
+    low, _ = block.column(source, stack_y, top, "vss", 0.06)
+    tie = PLATE_BOTTOM + 0.25
+    block.box("met1", source - 0.13, low, source + 0.13, tie, "vss")
+    block.square("met1", source, tie, 0.32, "vss")
+    block.square("via", source, tie, 0.15)
+    block.box("met2", source - 0.16, tie - 0.2, source + 0.16, tie + 0.2, "vss")
+    block.square("via2", source, tie, 0.2)
+
+    # turnaround, diode on the left under the stack's drain, in a well of its own
+    block.well_group = "reference"
+    bottom = turnaround_top - TURNAROUND_W
+    right = block.mos("p", x, bottom, TURNAROUND_W, TURNAROUND_L, ["ref_top", "vdd", "trim_bias"],
+                      ["ref_top", "ref_top"], "reference", "reference", lvt=True)
+    block.well_group = "preamp"
+
+    # well tap along the bottom, joined to the shared source in local interconnect
+    # The tap sits below because the turnaround already reaches the input pair's tap, and the
+    # well keeps 1.27 um from the short's well beneath it.
+    tap_top = bottom - 0.37
+    tap_bottom = tap_top - 0.41
+    block.box("tap", x, tap_bottom, right, tap_top)
+    block.box("nsdm", x - IMPLANT, tap_bottom - IMPLANT, right + IMPLANT, tap_top + IMPLANT)
+    block.wells["reference"].insert(db.Box(nm(x), nm(tap_bottom), nm(right), nm(tap_top)))
+    centre = (tap_bottom + tap_top) / 2
+    count = int((right - x - 0.5) / 0.34) + 1
+    for index in range(count):
+        block.square("licon", x + 0.25 + index * 0.34, centre, 0.17)
+    block.box("li", x + 0.085, centre - 0.085, x + 0.415 + (count - 1) * 0.34, centre + 0.085, "vdd")
+    source = x + STRIP + TURNAROUND_L + STRIP / 2
+    block.box("li", source - 0.085, centre, source + 0.085, bottom + 0.3, "vdd")
+
+
+def draw_trim(block, x_units, y_units, x_logic):
+    """Trim current DAC: the units under the band-limit plate, their switches and the code
+    inverters to the right, all joined by one drain channel above the plate."""
+    order = unit_order()
+    top = y_units + 3 * STRIP + 2 * UNIT_L
+    drains = top + 0.7
+    block.channel("trim_drains", drains, PITCH, [
+        "lower", "upper", "bit4 vss", "bit3 outp", "bit2 outn", "bit1 vdd", "bit0", "half",
+        "trim_bias trim4_b trim3_b trim2_b trim1_b trim0_b trim_half_b trim5_b",
+    ], local=True)
+    trim_units(block, x_units, y_units, order)
+    # The plate under the capacitors must keep 1.34 um from other metal 3.
+    block.spine("trim_bias", x_units - 3.0, ["trim_band_low", "trim_band_high", "trim_drains", "reference"])
+
+    # switches and inverters: an n-channel row under the drain channel, its gates below,
+    # then the inverters' p-channel row, which shares those gate levels, and its drains
+    y_n = drains - 0.6 - 0.42
+    gates = y_n - 0.7
+    block.channel("trim_gates", gates, -PITCH, [
+        "trim4 trim3 trim2 trim1 trim0 trim_half trim5",
+        "trim4_b trim3_b trim2_b trim1_b trim0_b trim_half_b trim5_b",
+    ], local=True)
+    p_top = gates - PITCH - 0.7
+    y_p = p_top - 0.84
+    block.channel("trim_pdrains", y_p - 0.6, -PITCH, [
+        "trim4_b trim3_b trim2_b trim1_b trim0_b trim_half_b trim5_b", "vdd",
+    ], local=True)
+
+    def n_device(x, strips, gate_nets):
+        return block.mos("n", x, y_n, 0.42, 0.15, strips, gate_nets, "trim_gates", "trim_drains")
+
+    def inverter(x, code):
+        """Inverter of one code line, both devices at x, and the spine of its output."""
+        n_device(x, ["vss", f"{code}_b"], [code])
+        block.well_group = "trim"
+        right = block.mos("p", x, y_p, 0.84, 0.15, ["vdd", f"{code}_b"], [code], "trim_gates", "trim_pdrains")
+        block.well_group = "preamp"
+        block.spine(f"{code}_b", right - STRIP / 2, ["trim_gates", "trim_drains", "trim_pdrains"])
+        return right
+
+    def code_spine(code, x):
+        block.spine(code, x, ["trim_gates"])
+        block.spine_end(code, gates - 0.6)
+        block.label(code, "met3", x, gates)
+
+    # bits 4 to 0, each switch pair with its inverter
+    x = x_logic
+    block.well_group = "trim"
+    block.tap("n", x, y_p, p_top, "vdd", "trim_pdrains")
+    block.well_group = "preamp"
+    x += 0.41 + GAP
+    for bit in (4, 3, 2, 1, 0):
+        code = f"trim{bit}"
+        code_spine(code, x + STRIP + 0.075)
+        right = n_device(x, ["upper", f"bit{bit}", "lower"], [code, f"{code}_b"])
+        x = inverter(right + 0.5, code) + 0.5
+        if bit == 2:
+            block.tap("p", x, y_n, y_n + 0.42, "vss", "trim_drains")
+            x += 0.41 + 0.5
+
+    # half unit to outn or the dump
+    code_spine("trim_half", x + STRIP + 0.075)
+    right = n_device(x, ["outn", "half", "vdd"], ["trim_half", "trim_half_b"])
+    x = inverter(right + 0.5, "trim_half") + 0.5
+
+    # sign: upper to outn and lower to the dump from code 32 up, the reverse below it
+    right = n_device(x, ["outp", "lower", "vdd", "upper", "outn"], ["trim5_b", "trim5", "trim5_b", "trim5"])
+    code_spine("trim5", x + 2 * STRIP + 0.15 + STRIP + 0.075)
+    x = inverter(right + 0.5, "trim5") + 0.5
+    block.tap("p", x, y_n, y_n + 0.42, "vss", "trim_drains")
+    block.well_group = "trim"
+    block.tap("n", x, y_p, p_top, "vdd", "trim_pdrains")
+    block.well_group = "preamp"
+    x += 0.41
+
+    # preamp outputs down to the latch's gate channel, supplies to the latch's tracks
+    for offset, (net, channels) in enumerate((
+            ("outp", ["trim_drains", "gates_p"]), ("outn", ["trim_drains", "gates_p"]),
+            ("vss", ["trim_drains", "latch_drains"]), ("vdd", ["trim_drains", "trim_pdrains", "latch_pair"]))):
+        block.spine(net, x + 0.6 + offset * 0.8, channels)
 
 
 def main():
