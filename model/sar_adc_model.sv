@@ -3,8 +3,9 @@
 // depends on the plate voltage, and holds when sample falls. The held difference
 // passes the front end's transfer at balance, the DAC subtracts its measured
 // per-side bit weights, and at each falling edge of comp_clk the comparator decides
-// on the plate difference less its offset plus seeded noise, after a delay that
-// depends on the overdrive.
+// on the plate difference less its threshold plus seeded noise, after a delay that
+// depends on the overdrive. The threshold is the offset less the trim's shift at the
+// code on the trim lines, and cal_short shorts the plates for calibration.
 
 `timescale 1ns / 1ps
 
@@ -13,6 +14,9 @@ module sar_adc_model (
     input  real        vinn,
     input  logic       sample,
     input  logic       comp_clk,
+    input  logic       cal_short,
+    input  logic [5:0] trim,
+    input  logic       trim_half,
     input  logic [9:0] dp,
     input  logic [9:0] dn,
     output logic       comp
@@ -20,6 +24,7 @@ module sar_adc_model (
 
   localparam int BITS = 10;
   localparam int TABLE_SIZE = 128;
+  localparam int TRIM_CODES = 64;
   localparam logic [9:0] START_CODE = 10'b10_0000_0000;
 
   // integration step while tracking (ns)
@@ -34,18 +39,21 @@ module sar_adc_model (
   real held_offset;
   real offset;
   real noise_rms;
+  real half_shift;
   real weight_p[BITS];
   real weight_n[BITS];
 
   // tables: plate voltage to tau (ns), tracked difference to residual (V),
-  // log of the overdrive (V) to delay (ns)
+  // log of the overdrive (V) to delay (ns), trim code to offset shift (V)
   localparam int TAU_P = 0;
   localparam int TAU_N = 1;
   localparam int RESIDUAL = 2;
   localparam int DELAY = 3;
-  real table_x[4][TABLE_SIZE];
-  real table_y[4][TABLE_SIZE];
-  int  table_count[4];
+  localparam int SHIFT = 4;
+  localparam int TABLES = 5;
+  real table_x[TABLES][TABLE_SIZE];
+  real table_y[TABLES][TABLE_SIZE];
+  int  table_count[TABLES];
   real parsed;
 
   int  seed;
@@ -85,12 +93,12 @@ module sar_adc_model (
     int fd, fields, line_number, bit_index;
     string line, key, first, second, extra;
     real a, b;
-    bit seen_vref, seen_gain, seen_offset_line, seen_offset, seen_noise;
+    bit seen_vref, seen_gain, seen_offset_line, seen_offset, seen_noise, seen_half;
     bit seen_weight_p[BITS], seen_weight_n[BITS];
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open parameter file %s", path);
-    for (int lookup = 0; lookup < 4; lookup++) table_count[lookup] = 0;
+    for (int lookup = 0; lookup < TABLES; lookup++) table_count[lookup] = 0;
     line_number = 0;
 
     while (!$feof(fd)) begin
@@ -113,10 +121,12 @@ module sar_adc_model (
         b = parsed;
       end
 
-      if (key == "vref" || key == "held_gain" || key == "held_offset" || key == "offset" || key == "noise") begin
+      if (key == "vref" || key == "held_gain" || key == "held_offset" || key == "offset" || key == "noise"
+          || key == "trim_half_shift") begin
         if (fields != 2) $fatal(1, "model: %s:%0d: %s takes one value", path, line_number, key);
         if ((key == "vref" && seen_vref) || (key == "held_gain" && seen_gain) || (key == "offset" && seen_offset)
-            || (key == "held_offset" && seen_offset_line) || (key == "noise" && seen_noise))
+            || (key == "held_offset" && seen_offset_line) || (key == "noise" && seen_noise)
+            || (key == "trim_half_shift" && seen_half))
           $fatal(1, "model: %s:%0d: %s given twice", path, line_number, key);
         if (key == "vref") begin
           vref = a;
@@ -130,6 +140,9 @@ module sar_adc_model (
         end else if (key == "offset") begin
           offset = a;
           seen_offset = 1;
+        end else if (key == "trim_half_shift") begin
+          half_shift = a;
+          seen_half = 1;
         end else begin
           noise_rms = a;
           seen_noise = 1;
@@ -157,14 +170,19 @@ module sar_adc_model (
           if (a <= 0 || b <= 0) $fatal(1, "model: %s:%0d: overdrive and delay must be positive", path, line_number);
           add_point(DELAY, $ln(a), b * 1e9, path, line_number);
         end
+      end else if (key == "trim_shift") begin
+        if (fields != 3) $fatal(1, "model: %s:%0d: trim_shift takes a code and a shift", path, line_number);
+        if (a != $rtoi(a) || a < 0 || a >= TRIM_CODES)
+          $fatal(1, "model: %s:%0d: no trim code %s", path, line_number, first);
+        add_point(SHIFT, a, b, path, line_number);
       end else begin
         $fatal(1, "model: %s:%0d: unknown parameter %s", path, line_number, key);
       end
     end
     $fclose(fd);
 
-    if (!seen_vref || !seen_gain || !seen_offset_line || !seen_offset || !seen_noise)
-      $fatal(1, "model: %s lacks one of vref, held_gain, held_offset, offset, noise", path);
+    if (!seen_vref || !seen_gain || !seen_offset_line || !seen_offset || !seen_noise || !seen_half)
+      $fatal(1, "model: %s lacks one of vref, held_gain, held_offset, offset, noise, trim_half_shift", path);
     for (int k = 0; k < BITS; k++)
       if (!seen_weight_p[k] || !seen_weight_n[k]) $fatal(1, "model: %s lacks the weights of bit %0d", path, k);
     if (table_count[TAU_P] < 1 || table_count[TAU_N] < 1 || table_count[RESIDUAL] < 2 || table_count[DELAY] < 2)
@@ -175,6 +193,14 @@ module sar_adc_model (
       if (table_y[TAU_P][k] <= 0) $fatal(1, "model: %s: tau_p must be positive", path);
     for (int k = 0; k < table_count[TAU_N]; k++)
       if (table_y[TAU_N][k] <= 0) $fatal(1, "model: %s: tau_n must be positive", path);
+
+    // trim shift: both end codes, rising with the code, and a half step below a full one
+    if (table_count[SHIFT] < 2 || table_x[SHIFT][0] != 0 || table_x[SHIFT][table_count[SHIFT]-1] != TRIM_CODES - 1)
+      $fatal(1, "model: %s needs trim_shift at codes 0 and %0d", path, TRIM_CODES - 1);
+    for (int k = 1; k < table_count[SHIFT]; k++)
+      if (table_y[SHIFT][k] <= table_y[SHIFT][k-1]) $fatal(1, "model: %s: trim_shift does not rise with the code", path);
+    if (half_shift <= 0 || half_shift >= (table_y[SHIFT][table_count[SHIFT]-1] - table_y[SHIFT][0]) / (TRIM_CODES - 1))
+      $fatal(1, "model: %s: trim_half_shift is not within one mean trim step", path);
   endtask
 
   // piecewise linear, straight extension past the ends
@@ -254,12 +280,22 @@ module sar_adc_model (
   // hold: the front end's line and its residual at balance
   always @(negedge sample) begin
     real tracked;
-    if (tracking_started) begin
+    if (cal_short === 1'b1) held = 0.0;
+    else if (tracking_started) begin
       track_to_now();
       tracked = plate_p - plate_n;
       held = held_gain * tracked + held_offset
            + interpolate_clamped(RESIDUAL, tracked);
     end
+  end
+
+  // shorting switch
+  // The plates meet at once rather than through the switch. Its time constant of
+  // about 20 ns leaves far below a tenth of a trim step in the 250 ns it is closed.
+  always @(posedge cal_short) begin
+    plate_p = (plate_p + plate_n) / 2;
+    plate_n = plate_p;
+    held = 0.0;
   end
 
   // DAC and comparator
@@ -268,6 +304,7 @@ module sar_adc_model (
   // drivers are not inverting, so a control at 1 puts its plates at VREF.
   function automatic real plate_difference();
     real difference;
+    if (cal_short === 1'b1) return 0.0;
     difference = held;
     for (int k = 0; k < BITS; k++) begin
       difference += vref * weight_p[k] * (real'(dp[k]) - real'(START_CODE[k]));
@@ -288,10 +325,18 @@ module sar_adc_model (
            * (table_y[DELAY][last] - table_y[DELAY][0]) / (table_x[DELAY][last] - table_x[DELAY][0]);
   endfunction
 
+  // offset shift of the trim, rising with the code
+  function automatic real trim_shift();
+    return interpolate(SHIFT, real'(trim)) + (trim_half ? half_shift : 0.0);
+  endfunction
+
   always @(negedge comp_clk) begin
     real input_difference, overdrive, delay;
     bit decision;
-    input_difference = plate_difference() - offset;
+    // Icarus reads $isunknown of a concatenation as unknown, so each line is tested alone.
+    if ($isunknown(trim) || $isunknown(trim_half) || $isunknown(cal_short))
+      $fatal(1, "model: trim or cal_short unknown at a decision");
+    input_difference = plate_difference() - (offset - trim_shift());
     if (noise_on) input_difference += noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
     decision = input_difference > 0;
     overdrive = input_difference < 0 ? -input_difference : input_difference;

@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,8 @@ from urbolt.codes import eight_inputs
 from urbolt.model import RunError
 from urbolt.waves import write_wrdata
 
-IDEAL = Path(__file__).parent / "cases" / "model_ideal.params"
+CASES = Path(__file__).parent / "cases"
+IDEAL = CASES / "model_ideal.params"
 EIGHT_IDEAL_CODES = [64, 192, 320, 448, 576, 704, 832, 960]
 
 
@@ -245,7 +247,7 @@ def edited(source, folder, changes):
     """A copy of a parameter file with some lines replaced, keyed by their first words."""
     lines = []
     for line in source.read_text().splitlines():
-        key = " ".join(line.split()[:2]) if line.startswith("weight") else line.split()[0]
+        key = " ".join(line.split()[:2]) if line.startswith(("weight", "trim_shift ")) else line.split()[0]
         lines.append(changes.get(key, line))
     path = folder / "edited.params"
     path.write_text("\n".join(line for line in lines if line is not None) + "\n")
@@ -256,9 +258,120 @@ def test_ideal_model_gives_the_ideal_codes(image, tmp_path):
     assert dc_codes(image, tmp_path, IDEAL) == EIGHT_IDEAL_CODES
 
 
-def test_offset_moves_every_code_down(image, tmp_path):
+def test_offset_within_the_trim_is_calibrated_away(image, tmp_path):
     params = edited(IDEAL, tmp_path, {"offset": "offset 0.0039"})
-    assert dc_codes(image, tmp_path, params) == [code - 2 for code in EIGHT_IDEAL_CODES]
+    assert dc_codes(image, tmp_path, params) == EIGHT_IDEAL_CODES
+
+
+# The ideal trim reaches 12.4 mV up and 12.8 mV down, so 3.9 mV (2 LSB) is left beyond either end.
+@pytest.mark.parametrize("offset, moved", [(0.0163, -2), (-0.0167, 2)])
+def test_offset_beyond_the_trim_moves_every_code(image, tmp_path, offset, moved):
+    params = edited(IDEAL, tmp_path, {"offset": f"offset {offset}"})
+    assert dc_codes(image, tmp_path, params) == [code + moved for code in EIGHT_IDEAL_CODES]
+
+
+# calibration
+
+# Offsets of 4.1 mV each way sit 10.25 steps from the middle. The half step then keeps
+# 42 above (42.5 is past the offset) and moves to 22 below (21.5 is short of it).
+@pytest.mark.parametrize("offset, code", [(0.0041, 42), (-0.0041, 22), (0.0, 32)])
+def test_calibration_finds_the_nearest_code(image, tmp_path, offset, code):
+    params = edited(IDEAL, tmp_path, {"offset": f"offset {offset}"})
+    assert model.calibrate(image, params, tmp_path / "trim.txt", noise=False) == code
+
+
+def test_half_step_decides_between_neighbours(image, tmp_path):
+    # a 0.05 mV half step keeps the test point below 4.1 mV, so code 43 is kept
+    params = edited(IDEAL, tmp_path, {"offset": "offset 0.0041", "trim_half_shift": "trim_half_shift 0.00005"})
+    assert model.calibrate(image, params, tmp_path / "trim.txt", noise=False) == 43
+
+
+def test_shift_is_interpolated_on_each_side_of_the_middle(image, tmp_path):
+    # 0.8 mV a step above the middle puts 4.1 mV at 5.1 steps, code 37
+    changes = {"offset": "offset 0.0041", "trim_shift 63": f"trim_shift 63 {31 * 0.0008}"}
+    params = edited(IDEAL, tmp_path, changes)
+    assert model.calibrate(image, params, tmp_path / "trim.txt", noise=False) == 37
+    changes["offset"] = "offset -0.0041"
+    params = edited(IDEAL, tmp_path, changes)
+    assert model.calibrate(image, params, tmp_path / "trim.txt", noise=False) == 22
+
+
+@pytest.mark.parametrize("offset, code", [(0.020, 63), (-0.020, 0)])
+def test_calibration_stops_at_the_ends(image, tmp_path, offset, code):
+    params = edited(IDEAL, tmp_path, {"offset": f"offset {offset}"})
+    assert model.calibrate(image, params, tmp_path / "trim.txt", noise=False) == code
+
+
+def test_calibration_noise_is_seeded(image, tmp_path):
+    params = edited(IDEAL, tmp_path, {"offset": "offset 0.0041", "noise": "noise 0.0008"})
+    codes = [model.calibrate(image, params, tmp_path / "trim.txt", seed=seed) for seed in range(1, 9)]
+    again = [model.calibrate(image, params, tmp_path / "trim.txt", seed=seed) for seed in range(1, 9)]
+    assert codes == again
+    assert len(set(codes)) > 1
+    assert all(abs(code - 42) <= 3 for code in codes)
+
+
+def test_shorting_switch_clears_the_held_difference(tmp_path):
+    image = tmp_path / "short.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(model.ROOT / "model/sar_adc_model.sv"),
+                    str(CASES / "model_short_tb.sv")], check=True)
+    output = model.run_vvp(image, IDEAL, False, 1, [])
+    # held +10 mV outweighs either code, and shorted plates leave code 31 low and 33 high
+    assert "held trim 31 comp 1" in output and "held trim 33 comp 1" in output
+    assert "shorted trim 31 comp 0" in output and "shorted trim 33 comp 1" in output
+
+
+def test_trim_shifts_from_the_offsets():
+    offsets = {(32, 0): 0.5e-3, (0, 0): 0.5e-3 + 12.8e-3, (63, 0): 0.5e-3 - 12.4e-3, (32, 1): 0.3e-3}
+    table, half = model.trim_shifts(offsets)
+    assert table == [(0, pytest.approx(-12.8e-3)), (32, 0.0), (63, pytest.approx(12.4e-3))]
+    assert half == pytest.approx(0.2e-3)
+
+
+def test_trim_shifts_of_a_swapped_trim_fail():
+    offsets = {(32, 0): 0.0, (0, 0): -12.8e-3, (63, 0): 12.4e-3, (32, 1): -0.2e-3}
+    with pytest.raises(RunError, match="do not rise"):
+        model.trim_shifts(offsets)
+
+
+@pytest.mark.parametrize("missing", [(63, 0), (32, 1), (32, 0)])
+def test_trim_shifts_without_a_run_fail(missing):
+    offsets = {(32, 0): 0.0, (0, 0): 12.8e-3, (63, 0): -12.4e-3, (32, 1): -0.2e-3}
+    del offsets[missing]
+    with pytest.raises(RunError):
+        model.trim_shifts(offsets)
+
+
+@pytest.mark.parametrize("half", [0.0, -0.2e-3, 0.5e-3])
+def test_trim_shifts_with_a_half_step_out_of_range_fail(half):
+    offsets = {(32, 0): 0.0, (0, 0): 12.8e-3, (63, 0): -12.4e-3, (32, 1): -half}
+    with pytest.raises(RunError, match="half-step"):
+        model.trim_shifts(offsets)
+
+
+def test_parameter_text_runs_in_the_model(image, tmp_path):
+    bits = {side: [2**bit / 1024 for bit in range(10)] for side in "pn"}
+    shifts, half = model.trim_shifts({(32, 0): 4.1e-3, (0, 0): 4.1e-3 + 12.8e-3, (63, 0): 4.1e-3 - 12.4e-3,
+                                      (32, 1): 3.9e-3})
+    parameters = {"vref": 1.0, "held_gain": 1.0, "held_offset": 0.0, "offset": 4.1e-3, "noise": 0.0,
+                  "weights": bits, "tau": {side: [(0.9, 1e-9)] for side in "pn"},
+                  "residual": [(-1.0, 0.0), (1.0, 0.0)], "delay": [(1e-6, 1e-9), (1.0, 1e-9)],
+                  "trim_shift": shifts, "trim_half_shift": half}
+    params = tmp_path / "written.params"
+    params.write_text(model.parameter_text(parameters))
+    assert model.calibrate(image, params, tmp_path / "trim.txt", noise=False) == 42
+    assert dc_codes(image, tmp_path, params) == EIGHT_IDEAL_CODES
+
+
+def test_trim_code_of_the_top_is_read():
+    assert model.trim_after_calibration("x\ntop: trim code 42 after calibration\ny\n") == 42
+
+
+@pytest.mark.parametrize("output", ["", "top: trim code 42 after calibration\ntop: trim code 41 after calibration\n",
+                                    "top: trim code 64 after calibration\n"])
+def test_missing_repeated_or_impossible_trim_code_fails(output):
+    with pytest.raises(RunError):
+        model.trim_after_calibration(output)
 
 
 def test_attenuated_weights_raise_the_gain(image, tmp_path):
@@ -294,7 +407,8 @@ def test_noise_is_seeded(image, tmp_path):
 
 
 @pytest.mark.parametrize("line", ["vref one", "vref 1.0 2.0", "vref 1.0", "gain 3", "weight_p 10 0.5", "weight_n 3 0.1",
-                                  "tau_p 0.9", "delay 0.5 1x"])
+                                  "tau_p 0.9", "delay 0.5 1x", "trim_half_shift 0.0002", "trim_shift 64 0.013",
+                                  "trim_shift 40.5 0.003", "trim_shift 40 3m", "trim_shift 40"])
 def test_garbled_parameter_file_fails(image, tmp_path, line):
     params = tmp_path / "garbled.params"
     params.write_text(IDEAL.read_text() + line + "\n")
@@ -302,9 +416,20 @@ def test_garbled_parameter_file_fails(image, tmp_path, line):
         dc_codes(image, tmp_path, params)
 
 
-def test_missing_parameter_fails(image, tmp_path):
+@pytest.mark.parametrize("key", ["noise", "trim_half_shift", "trim_shift 63", "trim_shift 0"])
+def test_missing_parameter_fails(image, tmp_path, key):
     with pytest.raises(RunError, match="vvp"):
-        dc_codes(image, tmp_path, edited(IDEAL, tmp_path, {"noise": None}))
+        dc_codes(image, tmp_path, edited(IDEAL, tmp_path, {key: None}))
+
+
+@pytest.mark.parametrize("changes", [
+    {"trim_shift 0": "trim_shift 0 0.0128", "trim_shift 63": "trim_shift 63 -0.0124"},
+    {"trim_half_shift": "trim_half_shift 0.0"},
+    {"trim_half_shift": "trim_half_shift 0.0005"},
+])
+def test_trim_parameters_out_of_range_fail(image, tmp_path, changes):
+    with pytest.raises(RunError, match="vvp"):
+        dc_codes(image, tmp_path, edited(IDEAL, tmp_path, changes))
 
 
 def test_missing_parameter_file_fails(image, tmp_path):
@@ -393,6 +518,21 @@ def test_delay_points_skip_a_decision_the_offset_outweighs(tmp_path):
     assert points == [(pytest.approx(2.5e-3), pytest.approx(2.0e-9, abs=0.06e-9))]
 
 
+def test_delay_points_leave_out_an_unmoved_decision_near_the_offset(tmp_path):
+    # q rises at 94 ns but never falls in the second window: the fall at 0.1 mV is left out
+    path = delay_run(tmp_path / "delay.txt", 1.5e-9, 40e-9)
+    left_out = []
+    points = model.delay_points(path, 0.1e-3, 0.0, 1.8, decisions=DECISIONS, left_out=left_out)
+    assert points == [(pytest.approx(0.1e-3), pytest.approx(1.5e-9, abs=0.06e-9))]
+    assert len(left_out) == 1 and "no fall 0.100 mV" in left_out[0]
+
+
+def test_delay_points_unmoved_decision_far_from_the_offset_fails(tmp_path):
+    path = delay_run(tmp_path / "delay.txt", 1.5e-9, 40e-9)
+    with pytest.raises(ValueError, match="expected one fall"):
+        model.delay_points(path, 1e-3, 0.0, 1.8, decisions=DECISIONS, left_out=[])
+
+
 def test_delay_points_with_swapped_edges_fail(tmp_path):
     path = delay_run(tmp_path / "delay.txt", 1.5e-9, 2.0e-9)
     swapped = [(window, column, "fall" if direction == "rise" else "rise") for window, column, direction in DECISIONS]
@@ -414,3 +554,25 @@ def test_delay_envelope_never_grows_with_overdrive():
 def test_delay_envelope_needs_four_decisions():
     with pytest.raises(RunError):
         model.delay_envelope([(1e-3, 1e-9), (1e-2, 0.9e-9), (1e-1, 0.8e-9)])
+
+
+# parameter file heading
+
+def test_parameter_file_is_headed_by_the_header_temperature(tmp_path):
+    from urbolt import calibration
+
+    header = tmp_path / "header.spice"
+    header.write_text("* run at tt\n.option seed=1\n.temp -40\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sar_bias a b\n.ends\n")
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+               "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "1.0", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"}
+    corner = model.Corner(environ, root=tmp_path)
+    shifts, half = model.trim_shifts({(32, 0): 0.0, (0, 0): 12.8e-3, (63, 0): -12.4e-3, (32, 1): -0.2e-3})
+    parameters = {"vref": 1.0, "held_gain": 1.0, "held_offset": 0.0, "offset": 1e-4, "noise": 1e-4,
+                  "weights": {side: [2**bit / 1024 for bit in range(10)] for side in "pn"},
+                  "tau": {side: [(0.9, 1e-9)] for side in "pn"}, "residual": [(-1.0, 0.0), (1.0, 0.0)],
+                  "delay": [(1e-6, 1e-9), (1.0, 1e-9)], "trim_shift": shifts, "trim_half_shift": half}
+    trim = calibration.read_trim_parameters(model.write_parameters(corner, parameters))
+    assert (trim["corner"], trim["temperature"], trim["offset"]) == ("tt", -40.0, 1e-4)
+    assert trim["shifts"].tolist() == pytest.approx([-12.8e-3, 0.0, 12.4e-3])

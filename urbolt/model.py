@@ -15,7 +15,7 @@ import numpy as np
 from urbolt import codes as codes_module
 from urbolt import delay as delay_module
 from urbolt import frontend, linearity, sampler, spectrum
-from urbolt.waves import read_wrdata
+from urbolt.waves import crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 10
@@ -33,6 +33,18 @@ RAMP_TO = 1.0
 
 OVERDRIVES_MV = [0.1, 1.0, 10.0, 100.0]
 
+# Within this of its offset the drawn comparator's threshold follows its last decision
+# (0.1 to 0.2 mV at slow_cold after a 50 mV decision of the other sign), so a decision
+# that close may not move at all. It is left out of the delay table, and said.
+HISTORY_V = 0.25e-3
+
+# offset searches at the trim's end codes and at the middle's half step, each with its
+# (code, trim_half), beside comparator_offset at the middle code
+TRIM_CODES = 64
+TRIM_MIDDLE = 32
+TRIM_RUNS = {"comparator_offset_trim0": (0, 0), "comparator_offset_trim63": (63, 0),
+             "comparator_offset_half": (TRIM_MIDDLE, 1)}
+
 # dac_weights: one run a side and bit, the carry read across the swap at 40 ns
 DAC_SWAP = 40e-9
 DAC_READ_BEFORE = 1e-9
@@ -49,6 +61,7 @@ INCLUDE = re.compile(r"^\s*\.include\s+\"?\$ROOT/cells/(\w+)\.sp\"?\s*$", re.IGN
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 MISMATCH_ON = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
+TEMPERATURE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 # the settings that sign-off gives its own runs
@@ -246,12 +259,14 @@ def held_curve(folder, weights, vref, vdd, holds=frontend.HOLDS):
     return np.array(rows)
 
 
-def delay_points(path, overdrive, offset, vdd, centre=0.0, decisions=None):
+def delay_points(path, overdrive, offset, vdd, centre=0.0, decisions=None, left_out=None):
     """(overdrive past the offset, delay) of each decision of one comparator_delay run.
 
     The rising decision sees centre + overdrive and the falling one centre - overdrive,
     each after a large decision of the other sign. Where the offset outweighs the input,
     that decision has the sign of the one before it and no edge to time, so it is left out.
+    A decision within HISTORY_V past the offset that does not move at all is left out
+    too, with a line in `left_out`.
     """
     decisions = decisions if decisions is not None else delay_decisions()
     time, waves = read_wrdata(path, ["comp_clk", "q"])
@@ -261,10 +276,28 @@ def delay_points(path, overdrive, offset, vdd, centre=0.0, decisions=None):
         past_offset = centre + sign * overdrive - offset
         if past_offset * sign <= 0:
             continue
-        delay = delay_module.decision_delay(time, waves["comp_clk"], waves[column], window,
-                                            vdd / 2, vdd / 2, direction)
+        try:
+            delay = delay_module.decision_delay(time, waves["comp_clk"], waves[column], window,
+                                                vdd / 2, vdd / 2, direction)
+        except ValueError:
+            if abs(past_offset) >= HISTORY_V or decision_moved(time, waves[column], window, vdd / 2):
+                raise
+            if left_out is not None:
+                left_out.append(f"{Path(path).parent.name}: no {direction} {abs(past_offset) * 1e3:.3f} mV "
+                                f"past the offset, left out")
+            continue
         points.append((abs(past_offset), delay))
     return points
+
+
+def decision_moved(time, decision, window, level):
+    """Whether the decision crosses `level` either way inside the window."""
+    start, stop = window
+    for edge in ("rise", "fall"):
+        moves = crossings(time, decision, level, edge)
+        if np.any((moves >= start) & (moves <= stop)):
+            return True
+    return False
 
 
 def delay_envelope(points):
@@ -317,7 +350,34 @@ def parameter_text(parameters):
         lines.append(f"residual {vid:.9g} {volts:.9g}")
     for overdrive, delay in parameters["delay"]:
         lines.append(f"delay {overdrive:.9g} {delay:.9g}")
+    for code, volts in parameters["trim_shift"]:
+        lines.append(f"trim_shift {code} {volts:.9g}")
+    lines.append(f"trim_half_shift {parameters['trim_half_shift']:.9g}")
     return "\n".join(lines) + "\n"
+
+
+def trim_shifts(offsets):
+    """Offset shift of the trim at each measured code, and of the half step.
+
+    `offsets` maps (code, trim_half) to the offset found there. The shift is the
+    middle code's offset less the code's, so it rises with the trim value.
+    """
+    try:
+        middle = offsets[(TRIM_MIDDLE, 0)]
+        half = middle - offsets[(TRIM_MIDDLE, 1)]
+    except KeyError as missing:
+        raise RunError(f"no offset at trim {missing.args[0]}") from None
+    codes = sorted(code for code, trim_half in offsets if trim_half == 0)
+    if codes[0] != 0 or codes[-1] != TRIM_CODES - 1:
+        raise RunError(f"trim offsets at codes {codes}, need 0 and {TRIM_CODES - 1}")
+    table = [(code, middle - offsets[(code, 0)]) for code in codes]
+    shifts = [shift for _, shift in table]
+    if any(later <= earlier for earlier, later in zip(shifts, shifts[1:])):
+        raise RunError(f"trim shifts {', '.join(f'{shift * 1e3:.3f}' for shift in shifts)} mV do not rise with the code")
+    step = (shifts[-1] - shifts[0]) / (TRIM_CODES - 1)
+    if not 0 < half < step:
+        raise RunError(f"half-step shift {half * 1e3:.3f} mV is not within one mean step of {step * 1e3:.3f} mV")
+    return table, half
 
 
 def residual_table(curve):
@@ -364,6 +424,8 @@ class Corner:
         self.cells = netlist_cells(self.netlist)
         self.nominal_header = self.header
         text = self.header.read_text()
+        temperatures = TEMPERATURE.findall(text)
+        self.temperature = temperatures[-1] if temperatures else environ.get("SIGNOFF_TEMP", "").strip()
         if MISMATCH_ON.search(text):
             self.nominal_header = self.folder / "header_nominal.spice"
             self.nominal_header.write_text(MISMATCH_ON.sub(".param MC_MM_SWITCH=0", text))
@@ -381,11 +443,16 @@ def block_runs(corner, with_converter=False, workers=PARALLEL_RUNS):
         "front_end": lambda: corner.run("benches/front_end.sp", "front_end"),
         "sampler": lambda: corner.run("benches/sampler.sp", "sampler"),
         "dac_weights": lambda: corner.run("benches/dac_weights.sp", "dac_weights"),
-        "comparator_offset": lambda: corner.run("benches/comparator_offset.sp", "comparator_offset"),
+        "comparator_offset": lambda: corner.run("benches/comparator_offset.sp", "comparator_offset",
+                                                {"trim_code": str(TRIM_MIDDLE), "trim_half": "0"}),
         # The noise deck times a latch copy on a 1 mV input, which a drawn offset can
         # overturn, so in a mismatch sample the estimate is made with nominal matching.
         "comparator_noise": lambda: corner.run("benches/comparator_noise.sp", "comparator_noise", nominal=True),
     }
+    for folder, (code, trim_half) in TRIM_RUNS.items():
+        jobs[folder] = (lambda folder=folder, code=code, trim_half=trim_half:
+                        corner.run("benches/comparator_offset.sp", folder,
+                                   {"trim_code": str(code), "trim_half": str(trim_half)}))
     if with_converter:
         jobs = {"converter": lambda: corner.run("benches/converter.sp", "converter"), **jobs}
 
@@ -441,13 +508,20 @@ def gather_parameters(corner, logs):
     offset = offset_of(logs["comparator_offset"])
     centre = logs["delay_sweep"]
     noise = printed_figure(logs["comparator_noise"], "noise_uv") * 1e-6
-    points = []
+    points, left_out = [], []
     for overdrive in OVERDRIVES_MV:
         path = folder / f"comparator_delay_{overdrive:g}mv" / "comparator_delay.txt"
-        points += delay_points(path, overdrive * 1e-3, offset, corner.vdd, centre)
+        points += delay_points(path, overdrive * 1e-3, offset, corner.vdd, centre, left_out=left_out)
+    for line in left_out:
+        print(f"comparator_delay_{line}")
     delays = delay_envelope(points)
     if not 0 < noise < 5e-3:
         raise RunError(f"comparator noise {noise * 1e6:.1f} uV is not plausible")
+
+    offsets = {(TRIM_MIDDLE, 0): offset}
+    for name, code in TRIM_RUNS.items():
+        offsets[code] = offset_of(logs[name])
+    shift_table, half_shift = trim_shifts(offsets)
     return {
         "vref": corner.vref,
         "held_gain": held_gain,
@@ -458,6 +532,8 @@ def gather_parameters(corner, logs):
         "tau": tau,
         "residual": [tuple(row) for row in residual],
         "delay": delays,
+        "trim_shift": shift_table,
+        "trim_half_shift": half_shift,
     }
 
 
@@ -479,17 +555,51 @@ def compile_model(folder, root=ROOT):
     return image
 
 
-def run_model(image, params_path, codes_path, expected, noise=True, seed=DEFAULT_SEED, stimulus=()):
-    """Run the compiled model and return its codes, which must number `expected`."""
-    codes_path = Path(codes_path)
-    if codes_path.exists():
-        codes_path.unlink()
+def run_vvp(image, params_path, noise, seed, plusargs):
+    """One run of the compiled model, which must end without a fatal error; returns its output."""
     arguments = ["vvp", "-n", str(image), f"+model_params={params_path}", f"+model_seed={seed}",
-                 f"+model_noise={1 if noise else 0}", f"+codes={codes_path}", *stimulus]
+                 f"+model_noise={1 if noise else 0}", *plusargs]
     result = subprocess.run(arguments, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in output or "ERROR" in output:
         raise RunError(f"vvp: {output.strip()[-400:]}")
+    return output
+
+
+def trim_after_calibration(output):
+    """The trim code that the top reports at the end of calibration."""
+    codes = re.findall(r"^top: trim code (\d+) after calibration$", output, re.MULTILINE)
+    if len(codes) != 1:
+        raise RunError(f"the model reported {len(codes)} trim codes after calibration, expected one")
+    code = int(codes[0])
+    if not 0 <= code < TRIM_CODES:
+        raise RunError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
+    return code
+
+
+def calibrate(image, params_path, trim_path, noise=True, seed=DEFAULT_SEED):
+    """Run the register's calibration alone on the model and return the trim code it leaves."""
+    trim_path = Path(trim_path)
+    if trim_path.exists():
+        trim_path.unlink()
+    output = run_vvp(image, params_path, noise, seed, [f"+trim_code={trim_path}"])
+    code = trim_after_calibration(output)
+    if not trim_path.is_file() or trim_path.read_text().split() != [str(code)]:
+        raise RunError(f"{trim_path}: does not hold the trim code {code}")
+    return code
+
+
+def run_model(image, params_path, codes_path, expected, noise=True, seed=DEFAULT_SEED, stimulus=()):
+    """Run the compiled model and return its codes, which must number `expected`.
+
+    The model's output goes beside the codes, in a file named after them with `.log`.
+    """
+    codes_path = Path(codes_path)
+    if codes_path.exists():
+        codes_path.unlink()
+    output = run_vvp(image, params_path, noise, seed, [f"+codes={codes_path}", *stimulus])
+    codes_path.with_suffix(".log").write_text(output)
+    trim_after_calibration(output)
     try:
         codes = spectrum.read_codes(codes_path)
     except ValueError as error:
@@ -551,17 +661,41 @@ def setting(environ, name, default):
         raise RunError(f"SIGNOFF_{name.upper()} = {text} is not a number") from None
 
 
+def write_parameters(corner, parameters):
+    """The run's parameter file, headed by its corner and temperature."""
+    path = corner.folder / "model.params"
+    path.write_text(f"# {corner.name} at {corner.temperature} C\n" + parameter_text(parameters))
+    return path
+
+
+def print_trim(parameters):
+    shifts = [shift for _, shift in parameters["trim_shift"]]
+    print(f"trim_step_uv = {(shifts[-1] - shifts[0]) / (TRIM_CODES - 1) * 1e6:.2f}")
+    print(f"trim_half_step_uv = {parameters['trim_half_shift'] * 1e6:.2f}")
+    print(f"trim_range_low_mv = {shifts[0] * 1e3:.3f}")
+    print(f"trim_range_high_mv = {shifts[-1] * 1e3:.3f}")
+
+
 def sine_command(environ=os.environ):
     corner = Corner(environ)
     frames = setting(environ, "frames", SINE_FRAMES)
     cycles = setting(environ, "cycles", SINE_CYCLES)
     noise = setting(environ, "noise", 1) != 0
+    workers = setting(environ, "workers", PARALLEL_RUNS)
+    if workers < 1 or frames < 0:
+        raise RunError(f"workers {workers} and frames {frames}, need one worker or more and no negative frames")
 
-    logs = block_runs(corner)
+    logs = block_runs(corner, workers=workers)
     parameters = gather_parameters(corner, logs)
-    params_path = corner.folder / "model.params"
-    params_path.write_text(parameter_text(parameters))
+    params_path = write_parameters(corner, parameters)
     write_delay_table(corner.folder / "delay_overdrive.txt", parameters["delay"])
+    print_trim(parameters)
+
+    # No frames asks for the parameter file alone, which the calibration record starts from.
+    if frames == 0:
+        print(f"parameters in {params_path}")
+        print(cpu_summary(corner.folder))
+        return
 
     image = compile_model(corner.folder, corner.root)
     codes = run_model(image, params_path, corner.folder / "model_codes.txt", frames, noise=noise,
@@ -581,10 +715,12 @@ def sine_command(environ=os.environ):
 
 def agreement_command(environ=os.environ):
     corner = Corner(environ)
-    logs = block_runs(corner, with_converter=True)
+    workers = setting(environ, "workers", PARALLEL_RUNS)
+    if workers < 1:
+        raise RunError(f"SIGNOFF_WORKERS = {workers}, need one or more")
+    logs = block_runs(corner, with_converter=True, workers=workers)
     parameters = gather_parameters(corner, logs)
-    params_path = corner.folder / "model.params"
-    params_path.write_text(parameter_text(parameters))
+    params_path = write_parameters(corner, parameters)
     transistor = converter_codes(corner)
 
     # The transistors are silent in a transient, so the model runs without its noise too.
@@ -592,13 +728,16 @@ def agreement_command(environ=os.environ):
     inputs_path = corner.folder / "model_inputs.txt"
     inputs_path.write_text("".join(f"{value:.6f}\n" for value in inputs))
     image = compile_model(corner.folder, corner.root)
-    model = run_model(image, params_path, corner.folder / "model_codes.txt", inputs.size, noise=False,
+    codes_path = corner.folder / "model_codes.txt"
+    model = run_model(image, params_path, codes_path, inputs.size, noise=False,
                       seed=corner.seed, stimulus=[f"+inputs={inputs_path}"])
 
     for k, (ours, theirs) in enumerate(zip(model, transistor)):
         print(f"transistor_code_{k} = {theirs}")
         print(f"model_code_{k} = {ours}")
     print(f"code_difference_lsb = {code_differences(transistor, model)}")
+    print_trim(parameters)
+    print(f"model_trim_code = {trim_after_calibration(codes_path.with_suffix('.log').read_text())}")
     print(cpu_summary(corner.folder))
 
 
@@ -611,8 +750,7 @@ def ramp_command(environ=os.environ):
 
     logs = block_runs(corner, workers=workers)
     parameters = gather_parameters(corner, logs)
-    params_path = corner.folder / "model.params"
-    params_path.write_text(parameter_text(parameters))
+    params_path = write_parameters(corner, parameters)
 
     # The transistors are silent in a transient, so the model runs without its noise too.
     image = compile_model(corner.folder, corner.root)
