@@ -6,7 +6,8 @@
 * record length
 * The sine target sets these with --at, and its post script checks them. A long record
 * is run as segments of span frames, each starting at frame first of the same sine;
-* every frame samples afresh, so the segments join into the record of one run.
+* every frame samples afresh, so the segments join into the record of one run. Every
+* segment calibrates for three frames first, which shifts the sine alike in every segment.
 .param frames=128
 .param cycles=63
 .param first=0
@@ -27,42 +28,47 @@ vinn inn_src 0 sin(0.9 0.45 {fsine} 0 0 {phase + 180})
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
-* clock and reset
-* Frame k starts at 20 ns + k x 1 us, on the edge that the reset holds at cycle 0.
+* clock, reset and calibration request
+* The reset holds frame 0 at cycle 0, frames 0 to 2 calibrate, and conversion frame k
+* starts at 20 ns + (3 + k) x 1 us.
 vclk clk 0 pulse(0 {vdd} 20n 0.2n 0.2n 31.05n 62.5n)
 vrst rst_n 0 pwl(0 0 50n 0 50.2n {vdd})
+vcal cal 0 0
 
 * register
-aadc [clk rst_n q] [clk_d rst_n_d q_d] to_logic
+* DOUT is not co-simulated, so that the vector fits the bridge. Each code is read at the
+* end of cycle 13 from dn9 to dn1 and q.
+aadc [clk rst_n cal q] [clk_d rst_n_d cal_d q_d] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-areg [clk_d rst_n_d q_d]
-+ [sample_d comp_clk_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
-+  dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
-+  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] register
+areg [clk_d rst_n_d cal_d q_d]
++ [sample_d comp_clk_d cal_short_d trim_half_d dvalid_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++  dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++  dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d] register
 .model register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic_cosim.vvp"] delay=400p
-adac [sample_d comp_clk_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
-+  dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
-+  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
-+ [sample comp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+  dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] from_logic
+adac [sample_d comp_clk_d cal_short_d trim_half_d dvalid_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++  dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++  dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d]
++ [sample comp_clk cal_short trim_half dvalid trim5 trim4 trim3 trim2 trim1 trim0
++  dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++  dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=150p t_fall=150p)
 
 * converter
-xcore vinp vinn vref ibias sample comp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
+xcore vinp vinn vref ibias sample comp_clk cal_short trim5 trim4 trim3 trim2 trim1 trim0 trim_half
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 q vdd 0 sar_analog
 
 * The 0.5 ns step limit is the converter bench's. The 2 ns print step only sets the grid
 * that the saved outputs are written on, which keeps a 1024-frame record near 80 MB.
-.tran 2n {span*1u + 60n} 0 0.5n
+.tran 2n {(span + 3)*1u + 20n} 0 0.5n
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(sample) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+save v(dvalid) v(dn9) v(dn8) v(dn7) v(dn6) v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(q)
 run
-linearize v(sample) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-wrdata converter_sine.txt v(sample) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+linearize v(dvalid) v(dn9) v(dn8) v(dn7) v(dn6) v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(q)
+wrdata converter_sine.txt v(dvalid) v(dn9) v(dn8) v(dn7) v(dn6) v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(q)
 .endc
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from urbolt.codes import codes_at, sample_times  # noqa: E402
+from urbolt.codes import codes_at, code_times  # noqa: E402
 from urbolt.spectrum import print_figures, sine_figures, write_codes  # noqa: E402
 from urbolt.waves import read_wrdata  # noqa: E402
 
@@ -30,13 +30,13 @@ def main():
     first = whole("SIGNOFF_FIRST", least=0) if "SIGNOFF_FIRST" in os.environ else 0
     if span > frames or first % span or first + span > frames:
         raise ValueError(f"segment of {span} frames from frame {first} does not tile {frames}")
-    bits = [f"v(dout{k})" for k in range(9, -1, -1)]
-    time, columns = read_wrdata(run / "converter_sine.txt", ["v(sample)"] + bits)
+    bits = [f"v(dn{k})" for k in range(9, 0, -1)] + ["v(q)"]
+    time, columns = read_wrdata(run / "converter_sine.txt", ["v(dvalid)"] + bits)
 
-    # each frame's code is read where the next frame starts sampling
-    edges = sample_times(time, columns["v(sample)"], vdd)
+    # every DVALID comes after calibration
+    edges = code_times(time, columns["v(dvalid)"], vdd)
     if len(edges) != span:
-        raise ValueError(f"{len(edges)} frames ended, expected {span}")
+        raise ValueError(f"{len(edges)} codes presented, expected {span}")
     codes = codes_at(time, [columns[name] for name in bits], edges, vdd)
 
     corner = os.environ.get("SIGNOFF_CORNER", "corner")

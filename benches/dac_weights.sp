@@ -42,8 +42,8 @@ vdn2 dn2 0 pulse(0 0 40n 150p 150p 1u 2u)
 vdn1 dn1 0 pulse(0 0 40n 150p 150p 1u 2u)
 vdn0 dn0 0 pulse(0 0 40n 150p 150p 1u 2u)
 
-* converter core, register input load on q
-xcore vinp vinn vref ibias sample comp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
+* converter core, register input load on q, calibration switch open and trim at its middle code
+xcore vinp vinn vref ibias sample comp_clk 0 vdd 0 0 0 0 0 0 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 q vdd 0 sar_analog
 xloadn vdd q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xloadp 0 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1

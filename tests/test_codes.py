@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from urbolt.codes import codes_at, eight_inputs, fit_error_lsb, gain_error_pct, rising_steps, sample_times
+from urbolt.codes import codes_at, eight_inputs, fit_error_lsb, gain_error_pct, rising_steps, code_times, word_at
 
 VREF = 1.0
 IDEAL_STEP = 0.25 * 1024 / (2 * VREF)
@@ -61,11 +61,26 @@ def test_read_outside_waveform_fails():
         codes_at(time, [np.zeros(2)], [2e-6], 1.8)
 
 
-def test_sample_edges_after_reset_only():
-    time = np.linspace(0, 2.9e-6, 2901)
-    sample = np.where((time % 1e-6) < 0.25e-6, 1.8, 0.0)
-    edges = sample_times(time, sample, 1.8)
-    assert edges == pytest.approx([1e-6, 2e-6], abs=2e-9)
+def test_codes_read_ahead_of_dvalid():
+    # DVALID high for one 62.5 ns cycle starting at 0.875 us of each 1 us frame
+    time = np.linspace(0, 2.9e-6, 29001)
+    dvalid = np.where((time % 1e-6 >= 0.875e-6) & (time % 1e-6 < 0.9375e-6), 1.8, 0.0)
+    moments = code_times(time, dvalid, 1.8)
+    assert moments == pytest.approx([0.870e-6, 1.870e-6, 2.870e-6], abs=2e-10)
+
+
+def test_dvalid_rising_at_the_start_fails():
+    time = np.linspace(0, 2e-6, 2001)
+    dvalid = np.where(time > 2e-9, 1.8, 0.0)
+    with pytest.raises(ValueError, match="before a code can be read"):
+        code_times(time, dvalid, 1.8)
+
+
+def test_word_at_one_moment():
+    time = np.array([0.0, 1e-6])
+    high, low = np.full(2, 1.8), np.zeros(2)
+    assert word_at(time, [high, low, low, low, low, low], 0.5e-6, 1.8) == 32
+    assert word_at(time, [low, high, high, high, high, high], 0.5e-6, 1.8) == 31
 
 
 def test_too_few_codes_fail():

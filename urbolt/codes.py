@@ -12,10 +12,23 @@ def eight_inputs():
     return np.array([(k - 3.5) * 0.25 + 0.5e-3 for k in range(8)])
 
 
-def sample_times(time, sample, vdd, after=50e-9):
-    """Rising edges of `sample` after `after`: each one closes the frame before it."""
-    edges = crossings(time, sample, vdd / 2, "rise")
-    return edges[edges > after]
+def code_times(time, dvalid, vdd, before=5e-9):
+    """Moments to read each code, `before` ahead of each rising DVALID.
+
+    The co-simulated register leaves DOUT out, so a code is read at the end of cycle 13
+    from the N array's controls (bits 9 to 1) and the comparator (bit 0). Those have
+    held since the last decision, and the controls return to the start code as DVALID
+    rises.
+    """
+    rises = crossings(time, dvalid, vdd / 2, "rise")
+    if rises.size and rises[0] - before < time[0]:
+        raise ValueError(f"DVALID rises at {rises[0]:.4g} s, before a code can be read")
+    return rises - before
+
+
+def word_at(time, bits, moment, vdd):
+    """The binary word carried by `bits` (MSB first) at one moment."""
+    return int(codes_at(time, bits, [moment], vdd)[0])
 
 
 def codes_at(time, bits, times, vdd, margin=0.1):

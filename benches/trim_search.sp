@@ -1,0 +1,117 @@
+* comparator offset at one trim code, by the binary search of comparator_offset
+
+.include $ROOT/benches/trim_analog.sp
+
+* trim code, half step and inserted offset (V), set per run
+.param trim_code = 32
+.param trim_half = 0
+.param inserted = 0
+
+* supplies
+vdd vdd 0 {vdd}
+
+* input through the tracking sampler
+* The search alters vdiffp and vdiffn, half the differential input each. vinsert adds to
+* the comparator's offset (it lowers the positive input).
+vcm cm 0 0.9
+vdiffp srcp cm dc 0
+vdiffn srcn cm dc 0
+vinsert topp cinp dc {inserted}
+
+* latch clock, inverted, 16 MHz
+vclk clkin 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
+
+* trim lines at the code
+vtrim5 trim5 0 {vdd * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}
+vtrim4 trim4 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+vtrimh trim_half 0 {vdd * trim_half}
+
+* sampler tracking, preamp on, shorting switch open
+xanalog srcp srcn vdd 0 clkin 0 trim5 trim4 trim3 trim2 trim1 trim0 trim_half
++ topp topn cinp topn q qn vdd 0 trim_analog
+
+* A millivolt decision is lost in the default integration error, so the tolerance is tightened.
+.option reltol=1e-4
+
+.control
+save q qn vdd
+let span = 40m
+let steps = 12
+let failed = 0
+
+* Each trial starts from an operating point in reset, decides once, resets and decides
+* again. The second decision is read at the end of its evaluation, at 118 ns.
+let low = -span
+let high = span
+let trial = 0
+while trial < steps + 2
+  if trial = 0
+    let input = low
+  else
+    if trial = 1
+      let input = high
+    else
+      let input = (low + high) / 2
+    end
+  end
+  let half = input / 2
+  let minus_half = -half
+  alter vdiffp dc = $&half
+  alter vdiffn dc = $&minus_half
+  tran 0.1n 118n
+  let qend = v(q)[length(v(q)) - 1]
+  let qnend = v(qn)[length(v(qn)) - 1]
+  let vdd_now = v(vdd)[0]
+  set q_value = "$&qend"
+  set qn_value = "$&qnend"
+  set vdd_value = "$&vdd_now"
+
+  * Vectors made after a transient belong to its plot, so the results are carried across
+  * destroy in variables and the search state stays in the constant plot.
+  destroy all
+  let qend = $q_value
+  let qnend = $qn_value
+  let vdd_now = $vdd_value
+  let clear = 0
+  let decided = 0
+  if qend > 0.8 * vdd_now and qnend < 0.2 * vdd_now
+    let clear = 1
+    let decided = 1
+  end
+  if qend < 0.2 * vdd_now and qnend > 0.8 * vdd_now
+    let clear = 1
+  end
+  if clear = 0
+    echo "trim_search: no clear decision at input $&input V"
+    let failed = 1
+  end
+  if trial = 0 and decided = 1
+    echo "trim_search: decides high at the low end of the search range"
+    let failed = 1
+  end
+  if trial = 1 and decided = 0
+    echo "trim_search: decides low at the high end of the search range"
+    let failed = 1
+  end
+  if trial > 1
+    if decided = 1
+      let high = input
+    else
+      let low = input
+    end
+  end
+  let trial = trial + 1
+end
+
+if failed = 1
+  echo "trim_search: search failed"
+  quit 1
+end
+let offset_mv = (low + high) / 2 * 1e3
+echo "offset_mv = $&offset_mv"
+.endc
+.end
