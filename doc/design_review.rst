@@ -218,9 +218,8 @@ Review of the drawn arrays and the offset trim
 This review read the plan for the drawn arrays and drivers and for the
 comparator offset trim, with the landed cells, register and design notes. Its
 figures are estimates from the project's own numbers. DR22 belongs to the
-drawn array and is covered now. DR20, DR21, DR23 and DR24 belong to the offset
-trim, which is not built yet, so their last column names the runs that will
-cover them when it is.
+drawn array, and DR20, DR21, DR23 and DR24 to the offset trim. All five are
+built and their last column names the runs that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -240,9 +239,11 @@ cover them when it is.
      - No vector wider than 32 bits, a test that fails on a wider wrapper,
        and decks that find their frames from ``DVALID`` or the end of
        calibration.
-     - Offset trim step, not built yet: the wrapper test in ``make test``,
-       and ``converter``, ``agreement``, ``power`` and ``make sine`` running
-       through calibration
+     - ``tests/test_cosim.py`` in ``make test`` (the one wrapper holds 31
+       output bits, because a second Icarus instance cannot run in the same
+       ngspice process), and ``converter``, ``agreement``, ``power`` and
+       ``make sine``, which calibrate first and read each code before
+       ``DVALID`` rises
    * - DR21
      - A shorting switch of regular-threshold devices barely conducts with
        both plates near 0.9 V at slow_cold, so the search sees the last held
@@ -251,8 +252,10 @@ cover them when it is.
      - A transmission gate of lvt devices, at most 5 kohm at 0.9 V at
        slow_cold and the slow crossings, gates 0.4 V beyond off when open,
        and its capacitance counted in the full-scale margin.
-     - Offset trim step, not built yet: ``trim`` at every corner with 3 mV
-       inserted each way, and the converter rows with the switch in place
+     - ``short_switch`` (rows short_on_resistance and short_leakage at
+       -40, 27 and 125 C at every corner), ``trim_inserted`` at every corner
+       (rows trim_residual_plus and trim_residual_minus), and the converter
+       rows and ``make sine`` with the switch in place
    * - DR22
      - One unit moved between bits 9, 8 and 7 costs 1 to 2 LSB of DNL, but
        LVS merges parallel units and accepts 1 %, so the drawn array still
@@ -273,8 +276,9 @@ cover them when it is.
      - Each trim bit is a majority of three decisions over two frames, and
        the last step keeps the nearer of codes c and c + 1. The ``trim``
        bench gets a seeded noise source sized from ``.noise``.
-     - Offset trim step, not built yet: ``trim`` (residual row) and
-       ``make calibration``
+     - ``trim`` (row trim_residual, 3 sigma of 30 mismatch samples at tt
+       with seeded noise), ``rtl/sar_logic_cal_tb.sv`` in ``logic``, and
+       ``make calibration``. The half-step test takes nine decisions
    * - DR24
      - A current step is worth dI / gm1 at the input and gm1 falls 1.3 to
        1.5 times from -40 to 125 C, so a code found at one temperature
@@ -282,5 +286,7 @@ cover them when it is.
      - major
      - A unit current that follows gm1, or a recorded drift and a rule for
        calibrating again in the datasheet.
-     - Offset trim step, not built yet: ``make calibration`` (calibrated at
-       27 C, read at -40 and 125 C), and the datasheet's trim section
+     - ``make calibration`` (calibrated at 27 C, read at -40 and 125 C) and
+       the datasheet's calibration section. The unit current stays on the
+       tail's mirror, with a local reference that tracks process, and the
+       datasheet gives the drift and the rule for calibrating again

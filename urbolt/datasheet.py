@@ -47,6 +47,10 @@ SOURCES = {
     "linearity": "`make linearity`, model on a slow ramp, nominal and five mismatch samples at tt",
     "logic": "`logic`, RTL in Icarus",
     "flow": "`flow`, the register through the stock flow",
+    "trim": "`trim`, calibration with the co-simulated register and seeded noise on the extracted comparator, kit mismatch",
+    "trim_inserted": "`trim_inserted`, calibration with the co-simulated register and seeded noise on the extracted comparator",
+    "trim_range": "`trim_range`, offset search at trim codes 0, 32 and 63, extracted comparator",
+    "short_switch": "`short_switch`, schematic",
 }
 
 # rows whose specification gives no words of their own
@@ -65,6 +69,7 @@ EXTRAS = [
     ("sine SFDR of the model", "model", "sfdr_db", "dB"),
     ("sine THD of the model", "model", "thd_db", "dB"),
     ("sine ENOB of the model", "model", "enob", "bits"),
+    ("trim step per code", "trim_range", "trim_step_mv", "mV"),
 ]
 
 

@@ -4,7 +4,7 @@ Urbolt is a 10-bit successive-approximation converter macro on SKY130 that conve
 
 ![drawn comparator](sar_comparator.png)
 
-The comparator (preamplifier, StrongARM latch and SR latch) is drawn as one 48.9 by 49.2 um block, each capacitor array as a 115.6 by 123.6 um block of 32 by 32 units inside a ring of dummy units, and the ten bottom-plate drivers of an array as one 113.2 by 18.0 um row. Every figure that involves these blocks is taken on their extracted netlists. The sampler and the bias are still schematics, and the wires between blocks are estimates from a floor plan.
+The comparator (preamplifier with its offset trim, shorting switch, StrongARM latch and SR latch) is drawn as one 59.95 by 54.13 um block, each capacitor array as a 115.6 by 123.6 um block of 32 by 32 units inside a ring of dummy units, and the ten bottom-plate drivers of an array as one 113.2 by 18.0 um row. Every figure that involves these blocks is taken on their extracted netlists. The sampler and the bias are still schematics, and the wires between blocks are estimates from a floor plan.
 
 ![drawn capacitor array](sar_cdac.png)
 
@@ -15,6 +15,7 @@ Main features:
 - 1.62 to 1.98 V single supply, 1.0 V reference, 20 uA bias current
 - about 0.19 mW at 1.8 V and 27 C, reference included
 - bottom-plate switching that holds the top-plate common mode, so the comparator sees one common mode at every bit
+- comparator offset calibration after reset and on request, leaving under 0.5 mV at 3 sigma at the calibration temperature
 
 ## Pins
 
@@ -28,6 +29,8 @@ Main features:
 | RST_N | input | active low | clears the register and parks the DAC at the start code |
 | DOUT[9:0] | output | VDD logic | code of the last conversion, 0 at -VREF and 1023 at +VREF |
 | DVALID | output | VDD logic | high for one cycle when DOUT changes |
+| CAL | input | VDD logic | a rising edge requests an offset calibration, asynchronous to CLK |
+| TRIM[5:0] | output | VDD logic | comparator trim code in use, offset binary with 32 the middle |
 
 The testbenches drive VREF through 10 ohm and each input through 1 kohm, and the specification's figures hold for that source impedance. A source of higher impedance must settle the sampling capacitance within the 250 ns track time.
 
@@ -44,6 +47,59 @@ A frame is 16 cycles of 62.5 ns, counted from the rising edge of CLK.
 | 15 | spare |
 
 The code on DOUT therefore belongs to the input held 10 cycles (625 ns) earlier. The latch clock is CLK OR NOT decide, so the latch stays in reset through sampling and in every high half, and each decision gets 31 ns to settle and 31 ns to resolve.
+
+## Offset calibration
+
+The comparator's untrimmed offset is about 2.3 mV sigma (1.2 LSB), which a sensor channel reading DC would see as a code offset. A 6-bit current DAC in the preamplifier trims it, and the register finds the code by itself with the two top plates shorted together.
+
+### Calibration frames
+
+Calibration runs after reset and after a rising edge on CAL. CAL passes two flip-flops before its edge is taken, and a request that arrives during a conversion or a calibration is served when that frame ends. The conversion in progress completes and presents its code first. Calibration takes three frames of 16 cycles, in which `sample` stays low, DVALID stays low and the bottom plates sit at the start code on both sides.
+
+| frame | cycles | operation |
+|---|---|---|
+| 0 to 2 | 0 to 3 | the top plates are shorted by a low-threshold transmission gate (cycles 1 to 3 in the frame that ends reset) |
+| 0 | 4 to 12 | trim bits 5, 4 and 3, three decisions each, a bit cleared when two of its three decisions find the code too high |
+| 1 | 4 to 12 | trim bits 2, 1 and 0, in the same way |
+| 2 | 4 to 12 | half-step test: half a trim step is added to the code c found, and nine decisions keep c or c + 1, whichever is nearer |
+| 0 to 2 | 13 to 15 | spare |
+
+Conversion resumes in the fourth frame with the code held on TRIM[5:0], so after reset the first code comes with DVALID in cycle 14 of frame 3, 3.9 us after the first clock edge. During a calibration TRIM[5:0] shows the code under test. The majority votes make the search robust to the comparator's noise (125 to 188 uV rms), which is close to half a step, and the half-step test leaves at most half a step without noise.
+
+### Trim
+
+Each trim code moves the comparator's threshold by one step, and code 32 leaves it untrimmed, with no trim current in the preamplifier's loads. The offset row of the electrical table is measured there. The step is a unit current mirrored from IBIAS over the input pair's gm, so it grows as gm falls with temperature.
+
+| figure | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|
+| step per code (mV) | 0.411 | 0.348 | 0.518 | `trim_range`, extracted |
+| range from code 32 to code 63 (mV) | 12.75 | 10.82 | 16.04 | `trim_range`, extracted |
+| range from code 0 to code 32 (mV) | 13.13 | 11.11 | 16.60 | `trim_range`, extracted |
+| residual with 3 mV of offset inserted (mV) | -0.010 | 0.244 | 0.381 | `trim_inserted`, extracted, seeded noise |
+| residual with -3 mV of offset inserted (mV) | 0.283 | 0.264 | 0.225 | `trim_inserted`, extracted, seeded noise |
+| residual over 30 mismatch samples, 3 sigma about the mean (mV) | -0.391 / +0.473 | | | `trim`, extracted, seeded noise |
+
+The residual of one part is the offset left at the code found. It depends on where the untrimmed offset falls within a step and on the comparator's noise during the search. `make calibration` runs the register's calibration on the real-number model with parameters from block runs on the extracted comparator and arrays, over 200 offsets drawn from a Gaussian of 2.87 mV sigma with seeded comparator noise. The residual at the calibration temperature is below.
+
+| corner | step (mV) | mean (mV) | sigma (mV) | 3 sigma about the mean (mV) | worst (mV) | beyond 0.5 mV |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 0.411 | +0.001 | 0.132 | -0.394 / +0.396 | -0.335 | 0 of 200 |
+| slow_cold, -40 C | 0.347 | -0.037 | 0.118 | -0.389 / +0.316 | -0.320 | 0 of 200 |
+| fast_hot, 125 C | 0.518 | -0.019 | 0.160 | -0.498 / +0.461 | +0.392 | 0 of 200 |
+
+An offset beyond the range stops at code 0 or 63 and keeps what the range cannot reach, which no part of the 200 did.
+
+### Calibrating again
+
+The trim step is a unit current over the input pair's gm, and gm falls with temperature while most of the offset does not move, so a code found at one temperature leaves more offset at another. At the tt process the step is 0.363 mV at -40 C, 0.411 mV at 27 C and 0.500 mV at 125 C. With the codes found at 27 C, the residual over the same 200 offsets reads as below.
+
+| temperature | mean (mV) | sigma (mV) | 3 sigma about the mean (mV) | beyond 0.5 mV |
+|---|---|---|---|---|
+| 27 C, calibrated | +0.001 | 0.132 | -0.394 / +0.396 | 0 of 200 |
+| -40 C | -0.090 | 0.321 | -1.053 / +0.872 | 27 of 200 |
+| 125 C | +0.147 | 0.619 | -1.710 / +2.003 | 81 of 200 |
+
+The drift alone is about 15 uV a degree when cooling and 20 uV a degree when heating at 3 sigma. The residual stays within 0.5 mV at 3 sigma for 22 C of cooling and 12 C of heating, so the host should raise CAL after the die temperature has moved by more than 12 C since the last calibration. A calibration takes 3 us, in which no code is presented.
 
 ## Operating corners
 
@@ -111,7 +167,7 @@ The front-end transfer at balance misses its 0.25 LSB limit at every corner and 
 
 ## Curves
 
-The plots below are drawn by `make datasheet` (`urbolt/datasheet.py`) from the same run as the table.
+The plots below are drawn by `make datasheet` (`urbolt/datasheet.py`). The spectrum, delay and residual plots come from the run on the tree before the offset trim and have not been redrawn. The trim sits at its middle code in the delay and residual benches, and the model's SNDR moved by under 0.25 dB with it (design notes). The linearity plot is redrawn on this tree.
 
 ### Output spectrum
 

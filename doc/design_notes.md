@@ -32,7 +32,10 @@ Without dummies the held difference was 2.50 % above the input at tt and 3.72 % 
 A first kickback bench drove both arrays from one driver set, which joined their bottom plates and read 8 uV instead of 75 uV. Each array has its own drivers, as in `sar_analog`.
 
 ### Co-simulation stalled on a 33-bit output vector
-With the register's 33 outputs in one vector, ngspice 45's Icarus bridge stalled at the first time point whenever one of bits 1 to 31 was high (a probe with one constant high bit stalled for each of the bits tried in that range, and never with 32 bits or fewer). The wrapper's output vector is 32 bits and leaves out DVALID. The converter bench reads DOUT where the next frame starts sampling, because DOUT has then been stable since cycle 14.
+With the register's 33 outputs in one vector, ngspice 45's Icarus bridge stalled at the first time point whenever one of bits 1 to 31 was high (a probe with one constant high bit stalled for each of the bits tried in that range, and never with 32 bits or fewer). The wrapper's output vector is kept at 32 bits or fewer, and `tests/test_cosim.py` fails on a wider one. With the offset trim it holds 31 bits and leaves DOUT out (see below).
+
+### Two register instances in one ngspice process
+The trim adds eight outputs, so the first plan was a second `d_cosim` instance of the same register for them. Icarus runs one simulation a process: the second instance printed "This VVP simulation has already run and can not be reused" and stayed silent, and a copy of the vvp library under another name failed an assertion, because `d_cosim` loads it with global symbols. The one wrapper now carries `sample`, `comp_clk`, `cal_short`, `trim_half`, `DVALID`, TRIM and the two arrays' controls (31 bits), and leaves DOUT out. The converter decks read each code just before DVALID rises, at the end of cycle 13, from the N array's controls (bits 9 to 1) and `q` (bit 0). The register bench compares DOUT with the model in Icarus, and the power bench's gate netlist drives DOUT.
 
 ### Converter transient stopped with a step too small
 At the cycle-15 edge of the second frame the transient stopped with "timestep too small" on the input source. A maximum step of 0.5 ns in the converter and power decks removed it, and also made the converter run faster.
@@ -62,6 +65,38 @@ The first drawn comparator made the -1 mV decision wrong at tt, a systematic off
 
 ### Noise stretch row met by the band limit
 The preamp's thermal noise is integrated up to its output pole, so the 150 MHz pole of the first cut left 204 uV of the 216 uV at fast_hot. Raising the band-limiting MIMs from 7.4 to 9.9 um a side moves the pole to 107 MHz at tt and 98 MHz at fast_hot, and the estimate falls to 188 uV at fast_hot (149 uV at tt, 124 uV at slow_cold), inside the 200 uV stretch row with no added current. The 1 mV decision delay does not move (0.70, 1.16 and 0.54 ns), because the preamp settles within the high half long before the latch fires. The sizing script now aims at 105 MHz, and the tail stays at 60 uA, which the tail-current row holds.
+
+### Shorting switch across the comparator's own inputs
+The shorting switch sits at the comparator's pins, so a source in series between a plate and the comparator (the `trim` bench's noise and inserted offset) was stored on the plates while the switch was closed and cancelled itself. Those sources are gated off from the rise of `cal_short` until 10 ns after its fall. A gated source that comes back on shares its step with the preamp's input capacitance and reaches the comparator at 98.1 to 98.3 %, so the bench's offset search inserts the share it measured.
+
+### Mismatch draw order in the trim bench
+The calibration and the offset search at the code found are two ngspice runs, and the search must see the sample that was calibrated. A kit device placed ahead of the rest moved one sample's offset from 0.459 to 5.088 mV, while a search deck that also carried the register, its bridges, the `trrandom` source and a B-source read 0.459 mV again. Both decks therefore instantiate one shared subcircuit that holds every kit device (`benches/trim_analog.sp`).
+
+### Calibration deck stops
+A `trrandom` source whose delay ran past the first clock edge stopped the transient at the fourth falling edge with "timestep too small". Its delay is 18 ns, so each value changes 2 ns before a rising edge. A register image that fails to load leaves every output low, which reads as code 0, so the bench requires the third short to start in frame 2. Decisions on fractions of a millivolt need `reltol=1e-4`, as the offset search already had.
+
+### Trim range at slow_cold
+Units of 0.24 uA, 0.4 mV a step at tt as planned, gave 8.7 and 9.0 mV of range at slow_cold, because gm1 is highest there. Larger units (0.52 mV a step at tt) met 11.2 and 11.4 mV, but the step was then 0.36 mV at slow_cold and 0.75 mV at fast_hot. Besides the temperature, whose share we expected, the narrow long units (0.42 um wide) did not follow the 22 um wide bias diode across process, about 0.79 times at ss and 1.20 times at ff. The coarse step then left the residual offset at tt out of its row (below).
+
+The units now mirror a local diode of eight units of their own geometry, fed by a reference from `nbias`. An nfet off `nbias` sinks current, so a 1:1 pfet_01v8_lvt turnaround feeds the diode. A 2.2/2 reference device falls in another model bin of the kit than the 22/2 diode and moved 5 % against it across corners and 10 % over temperature, so the reference is three 7/2 devices in series (7 um is the narrowest width in the diode's bin). With the turnaround at L = 2 its drain voltage added 3 % of current at tt, and L = 4 brings that to 1 %. The process factor on the step is now 0.96 at ss and 1.04 at ff, and the step is 0.411 mV at tt, 0.347 mV at slow_cold and 0.518 mV at fast_hot (`comparator_offset` at codes 0, 32 and 63, extracted). What is left comes mostly from the steered units' drains, which sit 0.2 V below the local diode's at slow_cold.
+
+### Residual offset with a coarse step
+With 0.52 mV a step at tt and a half-step test of three decisions, the residual over 30 mismatch samples was -0.548 / +0.524 mV at 3 sigma about the mean, against plus and minus 0.5 mV (`trim`, extracted). Six samples that landed beyond half a step were run again without noise, and all six landed on the nearest code, so the search was right and the spread is the step's quantisation (step / sqrt(12)) plus the comparator's noise at the half-step test. Besides the finer step above, the half-step test now takes nine decisions and a majority of five, because the comparator's noise (125 to 188 uV) is close to half a step and the third calibration frame had seven slots spare. The trim bits keep their majority of three.
+
+### Unknown of a concatenation in Icarus
+Icarus reports `$isunknown` of a concatenation as unknown even when every bit is known, so the model tests each control line alone.
+
+### Paths in co-simulation decks
+ngspice lowers the case of paths in a `.model` string parameter, so a `sim_args` path through a folder with capitals failed to open. The project and its run folders must sit on a path in lower case.
+
+### Planted trim fault on a stale image
+The first sign-off run reported `fault-trim-sign` as not caught: every code and residual in the patched copy equalled the clean run's. The patch changed `rtl/sar_logic.sv`, but the `trim` bench co-simulates the compiled image in `build/rtl`, which the copy had taken as it was. The fault now rebuilds the image in the copy with `make rtl` before it runs.
+
+### Threshold that follows the last decision
+With the trim drawn, the model's delay sweep at slow_cold stopped, because the decision at 0.1 mV past the offset, which follows a 50 mV decision of the other sign, never moved. The offset search starts each trial from reset and decides twice on the same input, so it does not see the last decision. On the extraction at slow_cold a 0.2 mV overdrive after the opposite decision resolves in 3.19 ns and 0.1 mV does not, so the threshold follows the last decision by 0.1 to 0.2 mV. The schematic resolves 0.1 mV (1.69 ns) and not 0.05 mV, and the drawn comparator before the trim resolved 0.1 mV (3.91 ns). The extra is about 0.1 LSB, below what the converter rows resolve, so we did not redraw for it. The model leaves out a decision within 0.25 mV of the offset that does not move at all, and prints which one, rather than stopping.
+
+### Comparator layout with the trim
+LVS counted a shorted dummy device in the half unit's column as a device, so the dummy was removed. The `nbias` spine came within 1.34 um of the band-limit plate (capm.2b, capm.11) and was moved 3 um out. The vias of the shorting switch's two devices sat 0.2 um apart on the same input levels (via.2), so the pfet moved left. Local interconnect did not enclose the end contacts of the ground bars and tap row by 0.08 um (li.5). The inverter row needed n-taps at both ends and a p-tap in its middle, and the units a substrate tap row (LU.2, LU.3). The first shift of the unit array for the local diode columns moved it by half the added width, and its poly met the trim4 switch, which the script's own spacing check caught. The reference stack's via to the plate lacked metal 1 enclosure (via.5a), and its `ref_top` via sat 0.2 um from the turnaround's (via.2).
 
 ## Missed limits and recorded attempts
 
@@ -254,6 +289,73 @@ Most of the DNL is the histogram's own rounding at 19 hits a code. Only sample 2
 
 A run takes about 250 s wall and 290 CPU s with two block runs at once (the block runs about 115 CPU s and the Icarus ramp about 140 s), and the whole target took 1502 s wall and 1745 CPU s.
 
+## Offset trim and calibration
+
+The comparator's offset is trimmed by a current DAC in `sar_preamp` and found by the register with the top plates shorted (the datasheet's calibration section gives the frames). The figures here are from `signoff run signoff/urbolt.toml` on this tree unless a line names another run, with the comparator, arrays and drivers extracted.
+
+### Trim DAC
+Each unit is two nfet_01v8 0.42/5 devices, about 0.24 uA at tt. Bit k has 2^k units and switches them to one of two buses. From code 32 up the upper bus sinks from `outn` and the lower goes to the dump (VDD), and below 32 the lower bus sinks from `outp`, with one more unit, and the upper goes to the dump. The code is offset binary and the trim moves through zero in equal steps, and at code 32 no trim current reaches the loads. A half unit steered by `trim_half` gives the half-step test. The units mirror a local diode of eight units fed through a pfet turnaround from three 7/2 devices on the bias diode's gate, which keeps the step on the tail's mirror across process (see Failures and fixes).
+
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| step per code (mV) | 0.411 | 0.348 | 0.518 | `trim_range` |
+| range, code 32 to 63 (mV) | 12.75 | 10.82 | 16.04 | `trim_range`, row at least 10 |
+| range, code 0 to 32 (mV) | 13.13 | 11.11 | 16.60 | `trim_range`, row at least 10 |
+| half step, fraction of a step at code 32 | 0.48 | 0.39 | 0.45 | `comparator_offset --at trim_half=1`, the search resolves 0.02 mV |
+| untrimmed offset at code 32 (mV) | -0.068 | -0.283 | +0.010 | `trim_range` |
+
+The slow and hot crossing (ss, 1.62 V, 125 C) gives 0.484 mV a step and 15.0 / 15.5 mV of range, and the step at tt is 0.363 mV at -40 C and 0.500 mV at 125 C (`comparator_offset` at codes 0, 32 and 63). The trim devices add 2.6 uA of supply current for the reference and about 8 uA for the units, which run at every code.
+
+The comparator noise at code 32 is 150, 125 and 188 uV at the three corners (`comparator_noise`, schematic). At codes 0 and 63 it is 163, 134 and 204 uV, because the 8 uA of trim current through one load lowers the gain by about 7 %. That is inside the specification's 300 uV, and at fast_hot 4 uV over the 200 uV stretch target, which is read at code 32 and met there. The untrimmed offset over 30 mismatch samples at code 32 is 2.30 mV sigma (`comparator_offset`).
+
+### Shorting switch
+`sar_short` is a transmission gate of nfet_01v8_lvt 3/0.15 and pfet_01v8_lvt 6/0.35 with its own inverter, drawn beside the preamp inputs with each device a single finger between `inp` and `inn`. The `short_switch` rows run at -40, 27 and 125 C at every corner.
+
+| figure | worst | where | limit |
+|---|---|---|---|
+| on-resistance at 0.9 V (kohm) | 4.04 | slow_cold, -40 C | at most 5 |
+| leakage with 1.4 and 0.4 V on its sides (nA) | 0.27 | slow_cold, 125 C | at most 0.5 |
+
+At 1.62 V the pfet's gate is only 0.22 V beyond off with 1.4 V on a plate. The leakage row covers that case, and 0.27 nA for 1 us moves the held difference on 8 pF by about 0.03 mV. The switch's capacitance is in the extracted comparator, and the transistor sine at fast_hot spans codes 23 to 1000.
+
+### Residual offset
+The `trim` bench calibrates the extracted comparator with the co-simulated register and a seeded `trrandom` source at the comparator input, sized from `comparator_noise` and stepped once a decision, and then searches the offset at the code found on the same mismatch sample.
+
+| figure | tt | slow_cold | fast_hot | row |
+|---|---|---|---|---|
+| residual with 3 mV inserted (mV) | -0.010 (code 39) | +0.244 (code 39) | +0.381 (code 37) | within 0.5 |
+| residual with -3 mV inserted (mV) | +0.283 (code 24) | +0.264 (code 22) | +0.225 (code 26) | within 0.5 |
+| residual over 30 mismatch samples, 3 sigma about the mean (mV) | -0.391 / +0.473 | | | within 0.5 |
+
+The 30 samples found codes 18 to 47 and left 0.144 mV sigma. The first cut, with 0.52 mV a step and three decisions in the half-step test, left -0.548 / +0.524 mV on the same samples and missed the row. The planted fault `fault-trim-sign` inverts the decision that sets each trim bit in a copy of the register. It drives the code to an end stop (codes 1 and 63 on the schematic at tt, 19 mV left) and the residual row catches it.
+
+### Calibration record
+`make calibration` took 19.9 minutes wall and 37 CPU minutes with `WORKERS=3`, of which the record itself is under 10 s. It ran the model on block runs of the extracted comparator and arrays, over 200 offsets drawn from a Gaussian of 2.87 mV sigma (generator seed 1, 2.66 mV drawn), each with the comparator noise of its corner and its own noise seed.
+
+| corner | step (mV) | mean (mV) | sigma (mV) | 3 sigma about the mean (mV) | worst (mV) | beyond 0.5 mV | at an end code |
+|---|---|---|---|---|---|---|---|
+| tt | 0.411 | +0.001 | 0.132 | -0.394 / +0.396 | -0.335 | 0 | 0 |
+| slow_cold | 0.347 | -0.037 | 0.118 | -0.389 / +0.316 | -0.320 | 0 | 0 |
+| fast_hot | 0.518 | -0.019 | 0.160 | -0.498 / +0.461 | +0.392 | 0 | 0 |
+
+With 3 mV inserted each way the residual is within 0.21 mV at every corner, an offset a quarter step inside either end of the range is trimmed to within 0.13 mV, and one a step past an end stops at the end code and keeps that step (0.41, 0.35 and 0.52 mV).
+
+Two records failed before this one. With 0.52 mV a step and a three-decision half-step test, tt read -0.545 / +0.526 mV and fast_hot -0.734 / +0.750 mV at 3 sigma, with 6 draws beyond 0.5 mV (0.75 mV a step there). The schematic record of that circuit read -0.504 / +0.479 mV at tt.
+
+### Temperature drift
+The step follows 1 / gm1 (DR24). We kept the tail's mirror for the unit current and record the drift, because a unit that follows gm1 needs a replica bias of its own, and the register can calibrate again in 3 us whenever the host asks. Codes found at tt and 27 C read at -40 and 125 C on the same draws, with each draw's mismatch part held:
+
+| temperature | step (mV) | mean (mV) | sigma (mV) | 3 sigma about the mean (mV) | beyond 0.5 mV |
+|---|---|---|---|---|---|
+| 27 C, calibrated | 0.411 | +0.001 | 0.132 | -0.394 / +0.396 | 0 of 200 |
+| -40 C | 0.363 | -0.090 | 0.321 | -1.053 / +0.872 | 27 of 200 |
+| 125 C | 0.500 | +0.147 | 0.619 | -1.710 / +2.003 | 81 of 200 |
+
+The drift alone is 1.02 mV at 3 sigma to -40 C (15.3 uV a degree) and 1.91 mV to 125 C (19.5 uV a degree). The residual stays within 0.5 mV at 3 sigma for 22 C of cooling and 12 C of heating, so the datasheet asks for a new calibration after a change of more than 12 C. The drift is taken as straight in temperature between 27 C and each end.
+
+### Converter after calibration
+Every deck that co-simulates the register calibrates first and starts its inputs 3 us later. The converter at tt, slow_cold and fast_hot found codes 32, 31 and 32, and its codes lie within 0.464, 0.452 and 0.417 LSB of their line (0.82, 0.46 and 0.71 before the trim), with gain errors of 4.83, 3.59 and 6.12 %. The model gives 59.80, 59.10 and 59.35 dB and agrees with the transistor codes to 0 LSB. The power at tt is 0.216 mW (0.186 mW before), averaged over the first conversion frame after calibration. The power bench clocks the three calibration frames at 64 MHz, which only bring the register to that frame, and this moved the figure by 0.2 uW. About 19 uW of the rise is the trim's reference and units at 1.8 V, and the rest, which we did not split further, comes with the larger register (313 cells, 73 of them flip-flops). The 128-frame transistor sine after calibration gives 60.05, 58.39 and 60.66 dB (`make sine FRAMES=128 SEGMENT=64`), codes 29 to 994, 35 to 988 and 23 to 1000.
+
 ## CPU time per bench
 
 User plus system seconds of one `signoff sim` at tt on this machine, with other runs sharing it, which can double a figure.
@@ -262,7 +364,7 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 |---|---|
 | converter | 95 to 155 s, and 43 s on the drawn arrays and drivers with the redrawn comparator |
 | converter_mismatch | about 74 s a sample, 5 samples |
-| power | 385 s on the first cut, 740 s with the extracted comparator, 653 s with the Yosys netlist of the register |
+| power | 385 s on the first cut, 740 s with the extracted comparator, 653 s with the Yosys netlist of the register, about 1500 s wall (shared) for three calibration frames and two conversion frames, 1342 s for three calibration frames and one conversion frame, and 769 s with the calibration frames clocked at 64 MHz (0.21618 mW against 0.21635 mW) |
 | front_end | 95 s |
 | sampler | 92 to 115 s |
 | comparator_delay | 6 to 10 s |
@@ -283,6 +385,10 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 | linearity | about 290 s a run, two block runs at once |
 | `make sine FRAMES=128` | about 1230 s at one corner, about 10 minutes wall as two segments of 64 frames |
 | `make gmid` | 42 s |
+| trim | about 42 s a sample at tt (noise estimate 3 s, calibration transient 17 s, offset search 22 s), 30 samples |
+| trim_inserted | 73 to 85 s a corner, two calibrations and searches |
+| trim_range | about 64 s a corner, three searches |
+| `make calibration` | 37 CPU minutes, 19.9 minutes wall with `WORKERS=3` |
 
 Before the arrays were drawn, the whole of `.ci/run` on a clean clone with every bench above that has a row took 23.5 minutes wall and 135 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took about 18 minutes for its rows and 4 minutes for its three planted faults. With the drawn arrays, drivers and redrawn latch, the whole of `.ci/run` on a clean clone took 14.3 minutes wall on 8 cores, of which `signoff run signoff/urbolt.toml` took 671 s for its rows and 117 s for its three planted faults, and the three configurations of the drawn blocks took under a minute together.
 
@@ -296,11 +402,12 @@ The `logic` bench runs the self-checking testbench on the model with its ideal p
 | unknown outputs after reset | 0 | `logic`, tt |
 | routing violations | 0 | `flow`, tt |
 | derate | 5 % | `flow`, tt |
-| setup slack, slow / fast | 1.71 / 3.83 ns | `flow`, tt, routed |
-| hold slack, slow / fast | 0.88 / 0.098 ns | `flow`, tt, routed |
-| bench failures with the planted P and N exchange | 14448 | `logic` on a patched copy |
+| setup slack, slow / fast | 1.41 / 3.74 ns | `flow`, tt, routed |
+| hold slack, slow / fast | 0.88 / 0.096 ns | `flow`, tt, routed |
+| bench failures with the planted P and N exchange | 18020 | `logic` on a patched copy |
+| bench failures with the planted trim sign | 97795 | `logic` on a patched copy |
 
-The routed register is 92.4 by 92.4 um with 273 cells at 45 % utilization. The `logic` bench takes about 5 CPU seconds. The `flow` bench takes 200 to 255 CPU seconds (150 to 196 s wall, of which the flow's own steps take 114 to 148 s on two cores).
+With the calibration the bench also runs `rtl/sar_logic_cal_tb.sv`, which checks 223 calibrations and 893 conversions on a behavioural comparator: the frames' timing cycle by cycle, known offsets of both signs and beyond both ends of the range, a sweep of 204 offsets that must land on the nearest code, wrong decisions inside each majority, CAL during a conversion and during a calibration, and reset in the search and in the half-step test. Seventeen faults planted in copies of the register were all caught by it. The setup slack at the slow corner is now set by the `trim[5]` flip-flop to its output. Synthesis gives 313 cells, 73 of them flip-flops, where the register had 273 cells at 45 % utilization and 92.4 by 92.4 um routed before the calibration. The `logic` bench takes about 5 CPU seconds. The `flow` bench takes 200 to 255 CPU seconds (150 to 196 s wall, of which the flow's own steps take 114 to 148 s on two cores).
 
 ### Power-up state hidden by one clock edge
 

@@ -9,6 +9,9 @@ The model `model/sar_adc_model.sv` is a SystemVerilog module with real-valued in
 | `vinp`, `vinn` | input | real | input voltages at the source side of the sampling switches (V), each driven through the source's 1 kohm |
 | `sample` | input | logic | high while the top plates track |
 | `comp_clk` | input | logic | latch clock, high for reset, decides on its falling edge |
+| `cal_short` | input | logic | shorting switch between the top plates, closed when high |
+| `trim[5:0]` | input | logic | comparator offset trim code, offset binary, 32 the middle |
+| `trim_half` | input | logic | adds half a trim step, for the last step of the calibration |
 | `dp[9:0]`, `dn[9:0]` | input | logic | bottom-plate controls of the P and N arrays, 1 for VREF |
 | `comp` | output | logic | the SR latch output, 1 when `top_p` was above `top_n` |
 
@@ -30,7 +33,11 @@ The drivers do not invert, so a control at 1 puts its bottom plates at VREF. At 
 
     e = d - Vos + sigma n
 
-where `Vos` is the comparator's systematic offset, `sigma` its noise and `n` a seeded unit Gaussian draw. The decision is `e > 0`, and it reaches `comp` after the delay at overdrive `|e|`, interpolated in the log of the overdrive. Below the smallest measured overdrive the delay is extended in log(overdrive), as a regenerative latch behaves, along the line through the table's end points, and above the largest it is held. A delay of 31.25 ns or more (the low half of the clock) leaves the decision unresolved, and `comp` keeps its last value, as the SR latch does.
+where `Vos` is the comparator's threshold, `sigma` its noise and `n` a seeded unit Gaussian draw. The threshold is the untrimmed offset less the trim's shift at the code on `trim`:
+
+    Vos = Voff - S(c) - trim_half Sh
+
+`S(c)` is interpolated linearly in the code between the measured codes, and `Sh` is the measured half step. The decision is `e > 0`, and it reaches `comp` after the delay at overdrive `|e|`, interpolated in the log of the overdrive. Below the smallest measured overdrive the delay is extended in log(overdrive), as a regenerative latch behaves, along the line through the table's end points, and above the largest it is held. A delay of 31.25 ns or more (the low half of the clock) leaves the decision unresolved, and `comp` keeps its last value, as the SR latch does.
 
 Gain error is not a parameter. It follows from `g` and the weights, and the `model` bench reports it.
 
@@ -46,8 +53,10 @@ Gain error is not a parameter. It follows from `g` and the weights, and the `mod
 | `offset` | systematic offset (V) | `comparator_offset`, the search with nominal matching |
 | `noise` | rms noise (V) | `comparator_noise`, a `.noise` estimate, with nominal matching in a mismatch sample |
 | `delay` | overdrive past the offset (V) and delay (s), one line a point | `comparator_delay` at overdrives of 0.1 to 100 mV |
+| `trim_shift` | trim code and the offset shift there (V), one line a code, codes 0 and 63 at least | `comparator_offset` at codes 0, 32 and 63 |
+| `trim_half_shift` | offset shift of `trim_half` (V) | `comparator_offset` at code 32 with `trim_half` high |
 
-A line starting with `#` is a comment. A missing, repeated or unknown name, a value that is not a number, a table that does not rise, or a missing file stops the model with `$fatal`. `tests/cases/model_ideal.params` is an ideal core (binary weights without attenuation, no offset, noise or residual, 1 ns decisions), which gives the ideal codes.
+A line starting with `#` is a comment. A missing, repeated or unknown name, a value that is not a number, a table that does not rise, a trim table without both end codes, a half step outside one mean step, or a missing file stops the model with `$fatal`, and so does an unknown trim line at a decision. `tests/cases/model_ideal.params` is an ideal core (binary weights without attenuation, no offset, noise or residual, 1 ns decisions, and a trim of 0.4 mV a step), which gives the ideal codes.
 
 ### How the block runs are read
 
@@ -70,7 +79,7 @@ signoff sim signoff/urbolt.toml model --corner tt
 signoff sim signoff/urbolt.toml agreement --corner tt
 ```
 
-`model` converts 1024 frames of a 1.8 V pp differential sine at 503/1024 MHz with the noise on and a fixed seed (the sample's seed in a mismatch run). It prints SNDR, SFDR, THD, HD3, ENOB and the gain error of the fundamental, and the comparator noise estimate it used. Its run folder keeps `model.params`, `model_codes.txt` (one code a line, frame order) and `delay_overdrive.txt`. `--at frames=N --at cycles=M --at noise=0` changes the record and turns the noise off.
+`model` converts 1024 frames of a 1.8 V pp differential sine at 503/1024 MHz with the noise on and a fixed seed (the sample's seed in a mismatch run). It prints SNDR, SFDR, THD, HD3, ENOB and the gain error of the fundamental, and the comparator noise estimate it used. Its run folder keeps `model.params`, `model_codes.txt` (one code a line, frame order) and `delay_overdrive.txt`. `--at frames=N --at cycles=M --at noise=0` changes the record and turns the noise off, and `--at workers=N` sets how many block runs go at once (also in `agreement`).
 
 `agreement` also runs the converter deck with the co-simulated register and the converter's post script, then the model at the same eight DC inputs, and prints both sets of codes and their largest difference. The model's noise is off there, because the transistors are noise-free in a transient.
 
@@ -95,7 +104,28 @@ vvp -n build/model/top.vvp +model_params=tests/cases/model_ideal.params +frames=
 | `+model_seed=N` | model | noise seed, 1 by default |
 | `+model_noise=0` | model | noise off |
 | `+codes=PATH` | top | codes out, one a line |
+| `+trim_code=PATH` | top | stop after calibration and write the trim code instead of converting |
 | `+frames=N +cycles=M` | top | coherent sine of M periods in N frames |
 | `+amplitude=A` | top | sine peak differential amplitude (V), 0.9 by default |
 | `+inputs=PATH` | top | DC differential inputs instead, one a line, one a frame |
 | `+ramp_from=V +ramp_to=V +frames=N` | top | a ramp of the differential input instead, over N frames |
+
+## Trim and calibration
+
+The comparator's offset is trimmed by a 6-bit current DAC in the preamp, and the register searches its code with the top plates shorted. The model carries both. While `cal_short` is high the plates are equal, so the comparator sees its threshold alone. The plates meet at once rather than through the switch, because at most 5 kohm on 8 pF a side is a time constant of about 20 ns against the 250 ns that the switch is closed, which leaves far less than a tenth of a trim step. The `trim` bench checks that on the transistors. A hold while the plates are shorted also reads zero.
+
+The trim shift is measured, not assumed. The block runs repeat the offset search of `comparator_offset` at codes 0 and 63 and at code 32 with `trim_half` high, beside the untrimmed search at code 32, each through the deck's `trim_code` and `trim_half` parameters. The shift at a code is the offset at code 32 less the offset there, so it rises with the code, and a run whose shifts do not rise fails. The four searches are one deck with other parameter values, so in a mismatch sample they run on the same draw and the sample's own offset cancels from the shifts. The `model` and `agreement` benches print the mean step (`trim_step_uv`), the half step and the two ends of the range, and `agreement` also prints the trim code that the model's calibration found.
+
+After reset the register runs three calibration frames before it converts, so the top starts a DC input schedule at conversion frame 0, 3 us after the first clock edge, and a ramp starts there too. A sine runs from time zero as before. The top stops with `$fatal` if the first conversion frame does not start at 3.02 us, or if the plates were not shorted three times. Codes are still taken at `DVALID`.
+
+### Calibration record
+
+`make calibration` runs the `model` bench with `--at frames=0`, which stops at the parameter file, at tt, slow_cold and fast_hot, and at tt with `--at temp=-40` and `--at temp=125` (`python3 -m urbolt.calibration blocks`). Sign-off then exits with 1 because the sine rows print nothing, so each run is accepted only when those are its only complaints and its parameter file names the expected corner and temperature. `python3 -m urbolt.calibration record` then compiles the model and runs the register's calibration alone (`+trim_code`) for each draw. Each corner gets the same 200 offsets, drawn from a Gaussian of 2.87 mV sigma (the extracted untrimmed offset at tt) with generator seed 1 and added to the corner's own untrimmed offset. Every draw runs with the comparator noise of that corner and its own noise seed. Six named cases follow: 3 mV inserted each way on the nominal offset, offsets a quarter step inside each end of the range, and offsets one step past each end. The residual is the threshold left at the code found, `Voff - S(c)`. The record prints its mean, sigma, the 3 sigma span about the mean, the worst draw, and the counts beyond 0.5 mV and at an end code, and writes each draw to `residuals_<corner>.csv`.
+
+For the drift, the codes found at tt and 27 C are read at -40 and 125 C with those temperatures' untrimmed offset and shift per code, and with each draw's mismatch part held. Each draw's residual is taken as straight in temperature between 27 C and each end. The drift alone is printed as its 3 sigma span at each end and per degree. The largest cooling and heating over which the 3 sigma span of the residual stays within 0.5 mV are printed, and the smaller is the temperature change after which the host must calibrate again. Where the span is past 0.5 mV already at 27 C, the record says that there is no such change.
+
+| command | what it does |
+|---|---|
+| `make calibration` | the five block runs and the record, on the extracted comparator |
+| `make calibration SCHEMATIC=1 WORKERS=2` | the same on the schematics, two ngspice runs at once |
+| `python3 -m urbolt.calibration record FOLDER` | the record alone, from block runs already in FOLDER |
