@@ -306,7 +306,7 @@ Each unit is two nfet_01v8 0.42/5 devices, about 0.24 uA at tt. Bit k has 2^k un
 
 The slow and hot crossing (ss, 1.62 V, 125 C) gives 0.484 mV a step and 15.0 / 15.5 mV of range, and the step at tt is 0.363 mV at -40 C and 0.500 mV at 125 C (`comparator_offset` at codes 0, 32 and 63). The trim devices add 2.6 uA of supply current for the reference and about 8 uA for the units, which run at every code.
 
-The comparator noise at code 32 is 150, 125 and 188 uV at the three corners (`comparator_noise`, schematic). At codes 0 and 63 it is 163, 134 and 204 uV, because the 8 uA of trim current through one load lowers the gain by about 7 %. That is inside the specification's 300 uV, and at fast_hot 4 uV over the 200 uV stretch target, which is read at code 32 and met there. The untrimmed offset over 30 mismatch samples at code 32 is 2.30 mV sigma (`comparator_offset`).
+The comparator noise at code 32 is 150, 125 and 188 uV at the three corners (`comparator_noise`, schematic). At codes 0 and 63 it is 163, 134 and 204 uV, because the 8 uA of trim current through one load lowers the gain by about 7 %. That is inside the specification's 300 uV, and at fast_hot 4 uV over the 200 uV stretch target, which is read at code 32 and met there. The untrimmed offset over 30 mismatch samples at code 32 is 2.30 mV sigma (`comparator_offset`). The check of its search (row offset_search) now reads up to 0.090 mV against 0.1 mV on one sample (sample 23), where it read 0.051 mV at most before the trim, so that row's margin is thin.
 
 ### Shorting switch
 `sar_short` is a transmission gate of nfet_01v8_lvt 3/0.15 and pfet_01v8_lvt 6/0.35 with its own inverter, drawn beside the preamp inputs with each device a single finger between `inp` and `inn`. The `short_switch` rows run at -40, 27 and 125 C at every corner.
