@@ -390,7 +390,7 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 | trim_range | about 64 s a corner, three searches |
 | `make calibration` | 37 CPU minutes, 19.9 minutes wall with `WORKERS=3` |
 
-Before the arrays were drawn, the whole of `.ci/run` on a clean clone with every bench above that has a row took 23.5 minutes wall and 135 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took about 18 minutes for its rows and 4 minutes for its three planted faults. With the drawn arrays, drivers and redrawn latch, the whole of `.ci/run` on a clean clone took 14.3 minutes wall on 8 cores, of which `signoff run signoff/urbolt.toml` took 671 s for its rows and 117 s for its three planted faults, and the three configurations of the drawn blocks took under a minute together.
+Before the arrays were drawn, the whole of `.ci/run` on a clean clone with every bench above that has a row took 23.5 minutes wall and 135 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took about 18 minutes for its rows and 4 minutes for its three planted faults. With the drawn arrays, drivers and redrawn latch, the whole of `.ci/run` on a clean clone took 14.3 minutes wall on 8 cores, of which `signoff run signoff/urbolt.toml` took 671 s for its rows and 117 s for its three planted faults, and the three configurations of the drawn blocks took under a minute together. With the offset trim and calibration, the whole of `.ci/run` on a clean clone took 30.8 minutes wall and 187 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took 1327 s for its rows and 404 s for its four planted faults. Three `make linearity` runs shared the machine for the first 19 minutes of it, so the figure is high, but the run is close to bound by CPU (187 CPU minutes is 23.4 minutes on 8 cores) and has no margin against the 30-minute budget. The largest shares are the `trim` residual (30 samples of about 42 s), the `model` and `agreement` benches (whose block runs are made twice, once for each) and `power`. A clean-clone run on an idle machine has not been made since.
 
 ## Register bench and flow
 
