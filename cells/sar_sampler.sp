@@ -60,13 +60,5 @@ xrnp nwp track vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.
 xrwn pwn hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrnn nwn track vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* well junctions, a side: p-well 12 x 6 um in a 15 x 9 um deep n-well at VDD, n-well 14 x 10 um
-* The p-well to deep n-well junction (about 41 fF to VDD, off the top plates) is left out. With
-* its area term on, ngspice 45 draws a current out of the kit diode's anode that never reaches
-* its cathode (6 uA from 112 um^2 at 0.9 V), and even a token area stops the transient with a
-* time step too small. Both junctions below have their anode on ground and simulate cleanly.
-xddnp vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=135 perim=48
-xdnwp vss nwp sky130_fd_pr__model__parasitic__diode_pd2nw area=140 perim=48
-xddnn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=135 perim=48
-xdnwn vss nwn sky130_fd_pr__model__parasitic__diode_pd2nw area=140 perim=48
+* The well junctions sit in sar_sampler_wells, because LVS has no device to match them with.
 .ends sar_sampler
