@@ -1,11 +1,10 @@
-kickback of one decision onto the held top plates
+kickback of one decision onto the held top plates of the analog core
 
-* supplies, reference and bias
+* supplies, reference and bias current
 vdd vdd 0 {vdd}
 vrefs vref_src 0 {vref}
 rref vref_src vref 10
 ibias vdd ibias 20u
-xbias ibias tail vdd 0 sar_bias
 
 * inputs at Vid = 0.5 mV, the input nearest zero of the eight
 vinp srcp 0 0.90025
@@ -23,7 +22,7 @@ vclk clkin 0 pulse(0 {vdd} 281.25n 100p 100p 31.15n 1u)
 xclkn comp_clk clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xclkp comp_clk clkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* trim at its middle code
+* trim at its middle code, shorting switch open
 .param trim_code = 32
 .param trim_half = 0
 vtrim5 trim5 0 {vdd * floor(trim_code / 32)}
@@ -33,30 +32,27 @@ vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
 vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
 vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 vtrimhalf trim_half 0 {vdd * trim_half}
+vshort cal_short 0 0
 
-* sampler, both arrays at the start code, comparator with its shorting switch open
-xsampler vinp vinn topp topn sample vdd 0 sar_sampler
-xdacp topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 0 sar_cdac
-xdacn topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 sar_cdac
-xdrvp vdd 0 0 0 0 0 0 0 0 0 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 sar_dac_driver
-xdrvn vdd 0 0 0 0 0 0 0 0 0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 sar_dac_driver
+* start code on both arrays, bit 9 at VREF
+vstart start 0 {vdd}
+
+* analog core
 .include $ROOT/cells/sar_comparator.sp
-xcomp topp topn comp_clk sample 0 ibias tail trim5 trim4 trim3 trim2 trim1 trim0 trim_half
-+ q qn vdd 0 sar_comparator
-
-* estimated wire loads of the analog core
 .include $ROOT/cells/sar_analog.sp
-xwires topp topn bp9 bp8 bn9 bn8 sample comp_clk q qn 0 sar_analog_wires
+xcore vinp vinn vref ibias sample comp_clk cal_short trim5 trim4 trim3 trim2 trim1 trim0 trim_half
++ start 0 0 0 0 0 0 0 0 0
++ start 0 0 0 0 0 0 0 0 0 q vdd 0 sar_analog
 
 * register input load, two sky130 flip-flop D pins
 xloadn vdd q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xloadp 0 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
 
 .control
-save v(topp) v(topn) v(comp_clk)
+save v(xcore.topp) v(xcore.topn) v(comp_clk)
 tran 10p 375n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata kickback.txt v(topp) v(topn) v(comp_clk)
+wrdata kickback.txt v(xcore.topp) v(xcore.topn) v(comp_clk)
 .endc
 .end

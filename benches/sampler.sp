@@ -77,9 +77,6 @@ xdrvn vdd 0 0 0 0 0 0 0 0 0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 s
 xcomp topp topn vdd vdd 0 ibias tail trim5 trim4 trim3 trim2 trim1 trim0 trim_half
 + q qn vdd 0 sar_comparator
 
-* estimated wire loads of the analog core
-.include $ROOT/cells/sar_analog.sp
-xwires topp topn bp9 bp8 bn9 bn8 sample vdd q qn 0 sar_analog_wires
 
 * on-resistance: 10 uA into each top plate while tracking, switched off before the transient
 ironp 0 topp dc 10u

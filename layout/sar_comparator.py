@@ -11,8 +11,9 @@ import klayout.db as db
 
 from drawing import IMPLANT_CLOSE, Drawing, nm
 
+
 # spacing of conductors that carry different nets (um)
-SPACING = {"poly": 0.21, "li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+SPACING = {"poly": 0.21, "li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
 
 PORTS = ["inp", "inn", "clk", "sample", "cal_short", "nbias", "tail", "trim5", "trim4", "trim3", "trim2",
          "trim1", "trim0", "trim_half", "q", "qn", "vdd", "vss"]
@@ -284,6 +285,7 @@ def draw():
     block.spine("inp", 0.4)
     block.spine("inn", 1.2)
     x = input_pair(block, 2.0)
+    x_pair = (2.0 + x) / 2        # midway between the pair's taps
     for offset, net in enumerate(["vss", "tail", "outn", "outp"]):
         block.spine(net, x + 0.83 + offset * 0.8)
     x += 0.83 + 3 * 0.8 + 0.8
@@ -370,8 +372,10 @@ def draw():
     draw_trim(block, x_units, 36.4, 24.4)
     draw_reference(block, -7.5, 35.2)
 
+    draw_inputs(block, x_pair, block.level("trim_drains", "trim_bias") + 0.2)
+
     # ports
-    for net in ["inp", "inn", "sample", "tail"]:
+    for net in ["sample", "tail"]:
         ys = [channel.y[net] for channel in block.channels.values() if net in channel.xs and not channel.local]
         block.label(net, "met3", block.spine_x(net), min(ys))
     block.label("clk", "met3", block.spine_x("clk"), block.channels["latch_gates"].y["clk"])
@@ -520,6 +524,31 @@ def draw_latch(block, x, top):
         block.reach(channel, net, 2 * centre - spine_vss)
 
     block.well_group = "preamp"
+
+
+def draw_inputs(block, axis, top):
+    """Inputs from the top edge down to the pair's upper gate channel, mirror images about its axis.
+
+    Each lands over an outn strip of the upper row, one either side of the axis. They
+    cross the band-limit capacitors on metal 5, both over the outn plate, so that plate
+    sees the two inputs alike."""
+    offset = 2 * (STRIP + 0.5)
+    block.reach("pair_mid_high", "inn", axis + offset)
+    for net, x in (("inp", axis - offset), ("inn", axis + offset)):
+        track = block.level("pair_mid_high", net)
+        landing = block.level("pair_mid_high", "inn") + 0.5
+        block.square("via2", x, track, 0.2)
+        block.box("met3", x - 0.2, track - 0.2, x + 0.2, landing + 0.2, net)
+        block.square("via3", x, landing, 0.2)
+        block.box("met4", x - 0.2, landing - 0.2, x + 0.2, 30.0, net)
+
+        # metal 5 over the capacitors, between pads under 30.6 and over 47.3
+        for y in (30.0, 48.5):
+            block.square("met4", x, y, 1.18, net)
+            block.square("via4", x, y, 0.8)
+        block.box("met5", x - 0.8, 30.0 - 0.71, x + 0.8, 48.5 + 0.71, net)
+        block.box("met4", x - 0.2, 48.5, x + 0.2, top, net)
+        block.label(net, "met4", x, top - 0.2)
 
 
 def draw_short(block, right):

@@ -20,7 +20,7 @@ def decision(steps, clock_starts_high=True):
 
 
 def write_wrdata(path, time, difference, clock):
-    lines = ["  time  v(topp)  v(topn)  v(comp_clk)"]
+    lines = ["  time  v(xcore.topp)  v(xcore.topn)  v(comp_clk)"]
     for row in zip(time, 0.9 + difference / 2, 0.9 - difference / 2, clock):
         lines.append(" ".join(f"{value:.12e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
@@ -81,6 +81,6 @@ def test_missing_file(tmp_path, monkeypatch, capsys):
 
 def test_garbled_file(tmp_path):
     path = tmp_path / "kickback.txt"
-    path.write_text("time v(topp) v(topn) v(comp_clk)\n0 0.9 0.9 1.8\n1e-9 0.9 0.9\n")
+    path.write_text("time v(xcore.topp) v(xcore.topn) v(comp_clk)\n0 0.9 0.9 1.8\n1e-9 0.9 0.9\n")
     with pytest.raises(ValueError, match="fields"):
         analyse(path)

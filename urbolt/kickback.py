@@ -37,8 +37,8 @@ def kickback(time, difference, clock, lead=REFERENCE_LEAD):
 
 
 def analyse(path):
-    time, waves = read_wrdata(path, ["v(topp)", "v(topn)", "v(comp_clk)"])
-    excursion, _ = kickback(time, waves["v(topp)"] - waves["v(topn)"], waves["v(comp_clk)"])
+    time, waves = read_wrdata(path, ["v(xcore.topp)", "v(xcore.topn)", "v(comp_clk)"])
+    excursion, _ = kickback(time, waves["v(xcore.topp)"] - waves["v(xcore.topn)"], waves["v(comp_clk)"])
     return {"kickback_uv": abs(excursion) * 1e6}
 
 
