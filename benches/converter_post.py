@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from urbolt.codes import codes_at, eight_inputs, fit_error_lsb, gain_error_pct, rising_steps, code_times, word_at  # noqa: E402
+from urbolt.codes import (codes_at, eight_inputs, fit_error_lsb, full_scale_v, gain_error_pct, rising_steps,  # noqa: E402
+                          code_times, word_at)
 from urbolt.waves import read_wrdata  # noqa: E402
 
 
@@ -33,6 +34,7 @@ def main():
     print(f"rising_steps = {rising_steps(codes, ideal_step)}")
     print(f"fit_error_lsb = {fit_error_lsb(inputs, codes):.3f}")
     print(f"gain_error_pct = {gain_error_pct(inputs, codes, vref):.3f}")
+    print(f"full_scale_v = {full_scale_v(inputs, codes):.4f}")
 
 
 if __name__ == "__main__":

@@ -103,9 +103,12 @@ module sar_adc_model_top;
       end else begin
         if (!$value$plusargs("frames=%d", frames) || !$value$plusargs("cycles=%d", cycles))
           $fatal(1, "top: give +inputs=PATH, or +frames=N and +cycles=M for a sine");
+        // differential peak (V), each input moving by half of it
         amplitude = 0.9;
         void'($value$plusargs("amplitude=%g", amplitude));
         if (frames < 1 || cycles < 1) $fatal(1, "top: frames and cycles must be positive");
+        if (amplitude <= 0 || amplitude > 2 * COMMON_MODE)
+          $fatal(1, "top: amplitude %g V is not within 0 and %g V", amplitude, 2 * COMMON_MODE);
       end
       codes_file = $fopen(codes_path, "w");
       if (codes_file == 0) $fatal(1, "top: cannot write %s", codes_path);

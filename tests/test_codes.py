@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from urbolt.codes import codes_at, eight_inputs, fit_error_lsb, gain_error_pct, rising_steps, code_times, word_at
+from urbolt.codes import (codes_at, eight_inputs, fit_error_lsb, full_scale_v, gain_error_pct, rising_steps, code_times,
+                          word_at)
 
 VREF = 1.0
 IDEAL_STEP = 0.25 * 1024 / (2 * VREF)
@@ -22,6 +23,31 @@ def test_ideal_converter_figures():
 def test_double_gain_shows_as_gain_error():
     codes = ideal_codes(gain=2.0)
     assert gain_error_pct(eight_inputs(), codes, VREF) == pytest.approx(100, abs=0.5)
+
+
+def test_full_scale_of_a_known_line():
+    # 512 codes a volt about mid-scale, so 1024 codes span plus and minus 1 V
+    assert full_scale_v(eight_inputs(), 512 * eight_inputs() + 512) == pytest.approx(1.0, rel=1e-9)
+    # 6 % gain and an offset of 20 codes: the offset stays out of the figure
+    assert full_scale_v(eight_inputs(), 1.06 * 512 * eight_inputs() + 532) == pytest.approx(1 / 1.06, rel=1e-9)
+
+
+def test_full_scale_follows_the_gain():
+    assert full_scale_v(eight_inputs(), ideal_codes()) == pytest.approx(1.0, abs=0.002)
+    assert full_scale_v(eight_inputs(), ideal_codes(gain=2.0)) == pytest.approx(0.5, abs=0.002)
+    assert full_scale_v(eight_inputs(), ideal_codes(gain=0.5)) == pytest.approx(2.0, abs=0.005)
+
+
+@pytest.mark.parametrize("codes", [
+    ideal_codes()[::-1],
+    np.full(8, 512.0),
+    np.append(ideal_codes()[:7], np.nan),
+    ideal_codes()[:7],
+    ideal_codes()[:2],
+])
+def test_full_scale_of_falling_flat_or_garbled_codes_fails(codes):
+    with pytest.raises(ValueError):
+        full_scale_v(eight_inputs(), codes)
 
 
 def test_reversed_codes_do_not_rise():

@@ -2,12 +2,17 @@ import numpy as np
 import pytest
 
 from urbolt.datasheet import (
+    AMPLITUDE_BEGIN,
+    AMPLITUDE_END,
     BEGIN,
     END,
+    amplitude_lines,
+    amplitude_table_lines,
     draw_curves,
     electrical_block,
     linearity_lines,
     match_status,
+    read_amplitude,
     read_delay_curve,
     read_linearity,
     read_log_figure,
@@ -17,6 +22,7 @@ from urbolt.datasheet import (
     splice,
     summary,
     worst_corner,
+    write_amplitude,
 )
 from urbolt.frontend import write_curve
 
@@ -321,3 +327,79 @@ def test_garbled_linearity_table_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(ValueError, match=message):
         read_linearity(path)
+
+
+def amplitude_text(sndr=None, order=1):
+    """An amplitude table: SNDR rising 20 dB a decade to 60 dB at 1.8 V pp, then falling as the codes stop."""
+    sndr = sndr or {"tt": 0.0, "slow_cold": -1.0, "fast_hot": -2.0}
+    rows = []
+    for corner, shift in sndr.items():
+        corner_rows = []
+        for amplitude, level, base, lowest, highest in [(0.0018, -60, 1.0, 511, 512), (0.18, -20, 41.0, 466, 558),
+                                                        (1.8, 0, 60.0, 35, 990), (2.0, 0.915, 35.0, 0, 1023)]:
+            corner_rows.append(f"{corner},27,{amplitude},{level},{base + shift},{lowest},{highest}")
+        rows += corner_rows[::order]
+    return "corner,temperature_c,amplitude_vpp,level_db,sndr_db,lowest_code,highest_code\n" + "\n".join(rows) + "\n"
+
+
+@pytest.mark.parametrize("sndr", [{"tt": 0.0, "slow_cold": -1.0, "fast_hot": -2.0},
+                                  {"fast_hot": 0.0, "tt": -2.0, "slow_cold": -1.0}])
+def test_amplitude_line_takes_the_largest_amplitude(tmp_path, sndr):
+    path = tmp_path / "amplitude.csv"
+    path.write_text(amplitude_text(sndr))
+    table = read_amplitude(path)
+    assert table["tt"][:, 0].tolist() == [0.0018, 0.18, 1.8, 2.0]
+    cells = linearity_cells(amplitude_lines(table), "sine SNDR of the model at 2 V pp, codes stopped at 0 and 1023 "
+                                                    "past the full scale")
+    assert cells[1] == "tt, slow_cold, fast_hot"
+    assert (cells[2], cells[3], cells[4]) == ("33", str(35.0 + sndr["tt"]).removesuffix(".0"), "35")
+
+
+def test_amplitude_table_names_the_clipped_corners(tmp_path):
+    path = tmp_path / "amplitude.csv"
+    path.write_text(amplitude_text().replace("fast_hot,27,1.8,0,58.0,35,990", "fast_hot,27,1.8,0,58.0,0,990"))
+    lines = amplitude_table_lines(read_amplitude(path))
+    assert lines[0].startswith("| amplitude (V pp) | level (dB of 1.8 V pp) | SNDR at tt (dB)")
+    assert lines[4] == "| 1.8 | +0.0 | 60.0 | 59.0 | 58.0 | fast_hot |"
+    assert lines[5] == "| 2 | +0.9 | 35.0 | 34.0 | 33.0 | tt, slow_cold, fast_hot |"
+    assert lines[2].endswith("| none |")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no amplitude table"),
+    ("corner,amplitude_vpp,sndr_db\ntt,1.8,60\n", "not an amplitude table"),
+    (amplitude_text().replace("tt,27,0.18,-20,41.0", "tt,27,0.18,-20,forty"), "not a number"),
+    (amplitude_text().replace("tt,27,0.18,-20,41.0", "tt,27,0.18,-20,nan"), "not finite"),
+    (amplitude_text().replace("tt,27,0.18,-20,41.0,466,558", "tt,27,0.18,-20,41.0,466"), "fields"),
+    (amplitude_text().replace("fast_hot,", "ff,"), "no rows at fast_hot"),
+    (amplitude_text(order=-1), "do not rise"),
+    (amplitude_text().replace("slow_cold,27,0.18,", "slow_cold,27,0.2,"), "amplitudes of tt"),
+    (amplitude_text().replace("tt,27,2.0,0.915,35.0,0,1023", "tt,27,2.0,0.915,35.0,0,1024"), "out of range"),
+])
+def test_garbled_amplitude_table_fails(tmp_path, text, message):
+    path = tmp_path / "amplitude.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_amplitude(path)
+
+
+def test_amplitude_spliced_and_drawn(tmp_path):
+    path = tmp_path / "amplitude.csv"
+    path.write_text(amplitude_text())
+    datasheet = tmp_path / "datasheet.md"
+    datasheet.write_text(f"head\n{AMPLITUDE_BEGIN}\nstale line\n{AMPLITUDE_END}\ntail\n")
+    write_amplitude(path, datasheet, tmp_path / "amplitude.png")
+    text = datasheet.read_text()
+    assert "stale line" not in text and "| 1.8 | +0.0 | 60.0 | 59.0 | 58.0 | none |" in text
+    assert 0 < (tmp_path / "amplitude.png").stat().st_size < 60_000
+
+
+def test_amplitude_with_a_garbled_table_leaves_the_datasheet(tmp_path):
+    path = tmp_path / "amplitude.csv"
+    path.write_text(amplitude_text().replace("fast_hot,", "ff,"))
+    datasheet = tmp_path / "datasheet.md"
+    datasheet.write_text(f"head\n{AMPLITUDE_BEGIN}\nstale line\n{AMPLITUDE_END}\ntail\n")
+    with pytest.raises(ValueError):
+        write_amplitude(path, datasheet, tmp_path / "amplitude.png")
+    assert "stale line" in datasheet.read_text() and not (tmp_path / "amplitude.png").exists()

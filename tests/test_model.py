@@ -576,3 +576,67 @@ def test_parameter_file_is_headed_by_the_header_temperature(tmp_path):
     trim = calibration.read_trim_parameters(model.write_parameters(corner, parameters))
     assert (trim["corner"], trim["temperature"], trim["offset"]) == ("tt", -40.0, 1e-4)
     assert trim["shifts"].tolist() == pytest.approx([-12.8e-3, 0.0, 12.4e-3])
+
+
+# SNDR against amplitude
+
+def headed(folder, heading, params=IDEAL):
+    folder.mkdir(parents=True)
+    (folder / "model.params").write_text(heading + params.read_text())
+    return folder
+
+
+def test_amplitude_sweep_of_the_ideal_core(image, tmp_path):
+    folder = headed(tmp_path / "tt", "# tt at 27 C\n")
+    sweep = model.amplitude_sweep(image, folder / "model.params", folder / "amplitude", 128, 63)
+    levels = {round(level, 3): figures for _, level, figures in sweep}
+    assert [round(amplitude, 4) for amplitude, _, _ in sweep][-3:] == [1.8, 1.9, 2.0]
+    # about 62 dB less 0.9 dB for 1.8 V pp against 2 V pp, and 20 dB a decade below
+    assert levels[0.0]["sndr_db"] == pytest.approx(61.0, abs=1.5)
+    assert levels[-20.0]["sndr_db"] == pytest.approx(41.0, abs=2.0)
+    assert levels[0.0]["highest_code"] < 1023 and levels[0.0]["lowest_code"] > 0
+    # 2 V pp reaches both ends of the ideal core's range
+    assert (levels[0.915]["lowest_code"], levels[0.915]["highest_code"]) == (0, 1023)
+
+
+def test_amplitude_past_the_inputs_fails(image, tmp_path):
+    with pytest.raises(RunError, match="vvp"):
+        model.run_model(image, IDEAL, tmp_path / "codes.txt", 128, noise=False,
+                        stimulus=["+frames=128", "+cycles=63", "+amplitude=1.85"])
+
+
+def test_parameter_file_found_with_its_corner(tmp_path):
+    headed(tmp_path / "run" / "spec" / "model" / "fast_hot", "# fast_hot at 125 C\n")
+    path, corner, temperature = model.parameter_file(tmp_path / "run")
+    assert (path.parent.name, corner, temperature) == ("fast_hot", "fast_hot", 125.0)
+
+
+@pytest.mark.parametrize("headings", [[], ["# tt at 27 C\n", "# tt at 27 C\n"], ["vref 1.0\n"], ["# tt at warm C\n"]])
+def test_parameter_file_missing_repeated_or_unheaded_fails(tmp_path, headings):
+    (tmp_path / "run").mkdir()
+    for index, heading in enumerate(headings):
+        headed(tmp_path / "run" / f"corner{index}", heading)
+    with pytest.raises(RunError):
+        model.parameter_file(tmp_path / "run")
+
+
+def test_amplitude_command_writes_the_datasheet_table(tmp_path, monkeypatch):
+    from urbolt.datasheet import read_amplitude
+
+    monkeypatch.setattr(model, "AMPLITUDE_LEVELS_DB", [-20])
+    monkeypatch.setattr(model, "AMPLITUDE_LARGEST_VPP", [2.0])
+    folders = [headed(tmp_path / corner, f"# {corner} at {temperature} C\n")
+               for corner, temperature in (("tt", 27), ("slow_cold", -40), ("fast_hot", 125))]
+    table = tmp_path / "amplitude.csv"
+    assert model.main(["amplitude", "--table", str(table), "--frames", "128", *map(str, folders)]) == 0
+    read = read_amplitude(table)
+    assert read["fast_hot"][:, 0].tolist() == pytest.approx([0.18, 2.0])
+    assert read["tt"][0, 2] == pytest.approx(41.0, abs=2.0)
+
+
+def test_amplitude_command_with_a_corner_twice_leaves_no_table(tmp_path):
+    folders = [headed(tmp_path / name, "# tt at 27 C\n") for name in ("first", "second")]
+    table = tmp_path / "amplitude.csv"
+    table.write_text("stale\n")
+    assert model.main(["amplitude", "--table", str(table), "--frames", "128", *map(str, folders)]) == 1
+    assert not table.exists()

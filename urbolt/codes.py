@@ -64,8 +64,10 @@ def rising_steps(codes, ideal_step):
 def line_fit(inputs, codes):
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
-    if inputs.shape != codes.shape or inputs.size < 3:
+    if inputs.shape != codes.shape or inputs.ndim != 1 or inputs.size < 3:
         raise ValueError("need three or more inputs, one code each")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(codes))):
+        raise ValueError("an input or a code is not a finite number")
     slope, intercept = np.polyfit(inputs, codes, 1)
     return slope, intercept
 
@@ -74,6 +76,19 @@ def fit_error_lsb(inputs, codes):
     """Largest distance of the codes from their least-squares line, in LSB."""
     slope, intercept = line_fit(inputs, codes)
     return float(np.max(np.abs(np.asarray(codes) - (slope * np.asarray(inputs) + intercept))))
+
+
+def full_scale_v(inputs, codes):
+    """Half the differential input span of 1024 codes on the fitted line, in volts.
+
+    The line's offset is left out, so this is the range each way about the input
+    that reads mid-scale, past which the codes stop at 0 or 1023.
+    """
+    slope, _ = line_fit(inputs, codes)
+    rise = slope * np.ptp(np.asarray(inputs, dtype=float))
+    if not rise >= 1:
+        raise ValueError(f"the fitted line rises by {rise:.3g} codes over the inputs, not one or more")
+    return float(FULL_SCALE_CODES / 2 / slope)
 
 
 def gain_error_pct(inputs, codes, vref):

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from urbolt.frontend import read_curve
+from urbolt.model import AMPLITUDE_HEADER, AMPLITUDE_REFERENCE_VPP
 from urbolt.spectrum import power_spectrum, read_codes, sine_cycles, sine_figures
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -19,6 +20,8 @@ TYPICAL = "tt"
 TYPICAL_TEMP = "temp=27"
 BEGIN = "<!-- electrical table begin -->"
 END = "<!-- electrical table end -->"
+AMPLITUDE_BEGIN = "<!-- amplitude table begin -->"
+AMPLITUDE_END = "<!-- amplitude table end -->"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 DELAY_HEADER = ["overdrive_mv", "delay_ns"]
@@ -45,6 +48,7 @@ SOURCES = {
     "model": "`model`, real-number model with parameters from block runs on the extracted comparator and arrays",
     "agreement": "`agreement`, model against transistors with the extracted comparator and arrays",
     "linearity": "`make linearity`, model on a slow ramp, nominal and five mismatch samples at tt",
+    "amplitude": "`make amplitude`, model with parameters from block runs on the extracted comparator and arrays",
     "logic": "`logic`, RTL in Icarus",
     "flow": "`flow`, the register through the stock flow",
     "trim": "`trim`, calibration with the co-simulated register and seeded noise on the extracted comparator, kit mismatch",
@@ -64,6 +68,8 @@ LABELS = {
 # figures printed beside the rows: label, bench, figure, unit
 EXTRAS = [
     ("converter gain error against 2 VREF full scale", "converter", "gain_error_pct", "%"),
+    ("differential full scale, half the input span of 1024 codes on the fitted line", "converter",
+     "full_scale_v", "V"),
     ("top-plate attenuation of the DAC step", "front_end", "attenuation", ""),
     ("preamp output pole", "preamp", "pole_mhz", "MHz"),
     ("sine SFDR of the model", "model", "sfdr_db", "dB"),
@@ -335,6 +341,69 @@ def linearity_lines(runs):
     return lines
 
 
+def read_amplitude(path):
+    """The table that `make amplitude` writes, as {corner: rows of amplitude, level, SNDR, lowest and highest code}.
+
+    Every corner must hold the same amplitudes, rising.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no amplitude table (run make amplitude first)")
+    with path.open(newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != AMPLITUDE_HEADER:
+        raise ValueError(f"{path}: not an amplitude table, the header is not {','.join(AMPLITUDE_HEADER)}")
+    corners = {}
+    for line_number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(AMPLITUDE_HEADER):
+            raise ValueError(f"{path}:{line_number}: {len(fields)} fields, not {len(AMPLITUDE_HEADER)}")
+        try:
+            numbers = [float(field) for field in fields[2:5]] + [int(field) for field in fields[5:]]
+        except ValueError:
+            raise ValueError(f"{path}:{line_number}: a figure is not a number") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise ValueError(f"{path}:{line_number}: a figure is not finite")
+        amplitude, _, _, lowest, highest = numbers
+        if amplitude <= 0 or not 0 <= lowest <= highest <= 1023:
+            raise ValueError(f"{path}:{line_number}: amplitude {amplitude:g} V or codes {lowest} to {highest} "
+                             f"out of range")
+        corners.setdefault(fields[0], []).append(numbers)
+    missing = [corner for corner in CORNERS if corner not in corners]
+    if missing:
+        raise ValueError(f"{path}: no rows at {', '.join(missing)}")
+    table = {corner: np.array(corners[corner], dtype=float) for corner in CORNERS}
+    for corner, rows in table.items():
+        if np.any(np.diff(rows[:, 0]) <= 0):
+            raise ValueError(f"{path}: the amplitudes at {corner} do not rise from row to row")
+        if rows.shape != table[TYPICAL].shape or not np.allclose(rows[:, 0], table[TYPICAL][:, 0]):
+            raise ValueError(f"{path}: {corner} does not hold the amplitudes of {TYPICAL}")
+    return table
+
+
+def amplitude_lines(table):
+    """The electrical table's line: SNDR of the model at the sweep's largest amplitude."""
+    entries = [(corner, rows[-1, 2]) for corner, rows in table.items()]
+    conditions, low, typ, high = summary(entries, CORNERS)
+    largest = table[TYPICAL][-1, 0]
+    return [f"| sine SNDR of the model at {largest:.2g} V pp, codes stopped at 0 and 1023 past the full scale "
+            f"| {conditions} | {figure_text(low)} | {figure_text(typ)} | {figure_text(high)} | dB "
+            f"| | reported | {SOURCES['amplitude']} |"]
+
+
+def amplitude_table_lines(table):
+    """SNDR at every amplitude and corner, and the corners whose codes reach 0 or 1023."""
+    lines = [
+        "| amplitude (V pp) | level (dB of 1.8 V pp) | " + " | ".join(f"SNDR at {corner} (dB)" for corner in CORNERS)
+        + " | codes at 0 or 1023 |",
+        "|---" * (len(CORNERS) + 3) + "|",
+    ]
+    for index, (amplitude, level) in enumerate(table[TYPICAL][:, :2]):
+        clipped = [corner for corner in CORNERS if table[corner][index, 3] == 0 or table[corner][index, 4] == 1023]
+        sndr = " | ".join(f"{table[corner][index, 2]:.1f}" for corner in CORNERS)
+        lines.append(f"| {amplitude:.3g} | {level:+.1f} | {sndr} | {', '.join(clipped) or 'none'} |")
+    return lines
+
+
 def read_extras(spec_folder):
     extras = []
     for name, bench, figure, unit in EXTRAS:
@@ -347,7 +416,7 @@ def read_extras(spec_folder):
     return extras
 
 
-def electrical_block(config, run, root=Path("."), linearity=None):
+def electrical_block(config, run, root=Path("."), linearity=None, amplitude=None):
     run = Path(run)
     spec_folder = run / "spec"
     specs = read_specs(config, root)
@@ -364,18 +433,20 @@ def electrical_block(config, run, root=Path("."), linearity=None):
     lines += table_lines(specs, values, statuses, read_extras(spec_folder))
     if linearity is not None:
         lines += linearity_lines(read_linearity(linearity))
+    if amplitude is not None:
+        lines += amplitude_lines(read_amplitude(amplitude))
     return lines
 
 
-def splice(text, lines):
+def splice(text, lines, begin=BEGIN, end=END):
     """Put `lines` between the two marker comments of `text`."""
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise ValueError(f"the datasheet needs exactly one '{BEGIN}' and one '{END}'")
-    head, rest = text.split(BEGIN)
-    if END in head:
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ValueError(f"the datasheet needs exactly one '{begin}' and one '{end}'")
+    head, rest = text.split(begin)
+    if end in head:
         raise ValueError("the end marker comes before the begin marker")
-    _, tail = rest.split(END)
-    return head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail
+    _, tail = rest.split(end)
+    return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
 
 
 # curve inputs
@@ -480,6 +551,44 @@ def plot_residual(curves, limit_lsb, path):
     save(plt, figure, path)
 
 
+def plot_amplitude(table, path):
+    """SNDR against level, and near the full scale against amplitude, with an ideal 10-bit converter over 2 V pp."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (whole, near) = plt.subplots(1, 2, figsize=(8, 4), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
+    levels = np.linspace(table[TYPICAL][0, 1], table[TYPICAL][-1, 1], 200)
+    ideal = 6.02 * 10 + 1.76 + 20 * np.log10(AMPLITUDE_REFERENCE_VPP / 2.0) + levels
+    amplitudes = AMPLITUDE_REFERENCE_VPP * 10 ** (levels / 20)
+    for corner, rows in table.items():
+        whole.plot(rows[:, 1], rows[:, 2], marker="o", markersize=3, label=corner)
+        near.plot(rows[:, 0], rows[:, 2], marker="o", markersize=3, label=corner)
+    whole.plot(levels, ideal, color="0.5", linestyle="--", linewidth=0.8, label="ideal 10 bits, 2 V pp full scale")
+    near.plot(amplitudes, ideal, color="0.5", linestyle="--", linewidth=0.8)
+    for axes in (whole, near):
+        axes.grid(True, color="0.85", linewidth=0.6)
+    whole.set_xlabel("input level (dB of 1.8 V pp differential)")
+    whole.set_ylabel("SNDR (dB)")
+    whole.legend(fontsize=8)
+    near.set_xlim(0.85, table[TYPICAL][-1, 0] + 0.05)
+    near.set_ylim(30, 65)
+    near.set_xlabel("differential amplitude (V pp)")
+    save(plt, figure, path)
+
+
+def write_amplitude(table_path, datasheet, plot):
+    """Splice the amplitude table into the datasheet and draw its plot, after every input is read."""
+    table = read_amplitude(table_path)
+    datasheet = Path(datasheet)
+    if not datasheet.is_file():
+        raise ValueError(f"{datasheet}: no such datasheet")
+    text = splice(datasheet.read_text(), amplitude_table_lines(table), AMPLITUDE_BEGIN, AMPLITUDE_END)
+    plot_amplitude(table, plot)
+    datasheet.write_text(text)
+
+
 def draw_curves(config, run, sine_codes, sine_corner, doc, root=Path(".")):
     """Check every input first, so that a missing one leaves no plot half made."""
     spec_folder = Path(run) / "spec"
@@ -510,11 +619,16 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     table_command = commands.add_parser("table", help="write the electrical table into the datasheet")
     table_command.add_argument("--linearity", help="the table that make linearity writes")
+    table_command.add_argument("--amplitude", help="the table that make amplitude writes")
     table_command.add_argument("datasheet")
     curves_command = commands.add_parser("curves", help="draw the curves into a folder")
     curves_command.add_argument("--sine", required=True, help="transistor sine codes, one a line")
     curves_command.add_argument("--sine-corner", required=True)
     curves_command.add_argument("doc")
+    amplitude_command = commands.add_parser("amplitude", help="SNDR against amplitude into the datasheet and a plot")
+    amplitude_command.add_argument("table", help="the table that make amplitude writes")
+    amplitude_command.add_argument("datasheet")
+    amplitude_command.add_argument("plot")
     args = parser.parse_args(argv)
     try:
         if args.command == "table":
@@ -522,7 +636,10 @@ def main(argv=None):
             if not path.is_file():
                 raise ValueError(f"{path}: no such datasheet")
             path.write_text(splice(path.read_text(), electrical_block(args.config, args.run,
-                                                                            linearity=args.linearity)))
+                                                                            linearity=args.linearity,
+                                                                            amplitude=args.amplitude)))
+        elif args.command == "amplitude":
+            write_amplitude(args.table, args.datasheet, args.plot)
         else:
             draw_curves(args.config, args.run, args.sine, args.sine_corner, args.doc)
     except ValueError as error:

@@ -1,6 +1,7 @@
 """Block runs for the real-number model, its parameter file, and the model's runs in Icarus."""
 
 import argparse
+import csv
 import importlib.util
 import math
 import os
@@ -25,6 +26,12 @@ SINE_FRAMES = 1024
 SINE_CYCLES = 503
 SINE_AMPLITUDE = 0.9
 DEFAULT_SEED = 1
+
+# SNDR against input amplitude: levels below the 1.8 V pp sine, then up to the 2 V pp range
+AMPLITUDE_REFERENCE_VPP = 2 * SINE_AMPLITUDE
+AMPLITUDE_LEVELS_DB = [-60, -40, -20, -10, -6, -3, -1, 0]
+AMPLITUDE_LARGEST_VPP = [1.9, 2.0]
+AMPLITUDE_HEADER = ["corner", "temperature_c", "amplitude_vpp", "level_db", "sndr_db", "lowest_code", "highest_code"]
 
 # slow ramp over the whole range and past both ends, about 19 frames a code
 RAMP_FRAMES = 20480
@@ -62,6 +69,7 @@ FAILURE = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 MISMATCH_ON = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 TEMPERATURE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+PARAMETER_HEADING = re.compile(r"^#\s*(\S+) at (\S+) C\s*$")
 
 
 # the settings that sign-off gives its own runs
@@ -836,6 +844,77 @@ def samples_command(args):
     print(f"largest weight difference from {folders[0].name} {spread:.3f} LSB")
 
 
+def amplitudes_vpp():
+    """Differential peak-to-peak amplitudes of the sweep, smallest first."""
+    return [AMPLITUDE_REFERENCE_VPP * 10 ** (level / 20) for level in AMPLITUDE_LEVELS_DB] + AMPLITUDE_LARGEST_VPP
+
+
+def parameter_file(folder):
+    """The one parameter file under a folder of block runs, with its corner and temperature."""
+    found = sorted(Path(folder).glob("**/model.params"))
+    if len(found) != 1:
+        raise RunError(f"{folder}: {len(found)} model parameter files, expected one")
+    lines = found[0].read_text().splitlines()
+    heading = PARAMETER_HEADING.match(lines[0]) if lines else None
+    if not heading:
+        raise RunError(f"{found[0]}: the first line does not name the corner and temperature")
+    try:
+        temperature = float(heading.group(2))
+    except ValueError:
+        raise RunError(f"{found[0]}: temperature {heading.group(2)} is not a number") from None
+    return found[0], heading.group(1), temperature
+
+
+def amplitude_sweep(image, params_path, folder, frames, cycles, seed=DEFAULT_SEED, workers=1):
+    """SNDR and code range of the model, noise on, at each amplitude of the sweep on one parameter file."""
+    vref = read_vref(params_path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def one(amplitude):
+        codes = run_model(image, params_path, folder / f"codes_{amplitude * 1e3:.1f}mv.txt", frames, noise=True,
+                          seed=seed, stimulus=[f"+frames={frames}", f"+cycles={cycles}",
+                                               f"+amplitude={amplitude / 2:.9g}"])
+        return sine_figures(codes, cycles, amplitude / 2, vref)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        figures = list(pool.map(one, amplitudes_vpp()))
+    return [(amplitude, 20 * math.log10(amplitude / AMPLITUDE_REFERENCE_VPP), result)
+            for amplitude, result in zip(amplitudes_vpp(), figures)]
+
+
+def amplitude_command(args):
+    if args.frames < 32 or args.workers < 1:
+        raise RunError(f"{args.frames} frames and {args.workers} workers, need 32 frames or more and one worker")
+    cycles = spectrum.sine_cycles(args.frames)
+    # A failed sweep must leave no table behind for the datasheet to read.
+    table = Path(args.table)
+    if table.exists():
+        table.unlink()
+    table.parent.mkdir(parents=True, exist_ok=True)
+    runs = [(folder, *parameter_file(folder)) for folder in args.folders]
+    corners = [corner for _, _, corner, _ in runs]
+    if len(set(corners)) != len(corners):
+        raise RunError(f"the folders hold the corners {', '.join(corners)}, one of them twice")
+
+    image = compile_model(table.parent, ROOT)
+    rows = []
+    for folder, params_path, corner, temperature in runs:
+        print(f"{corner} at {temperature:g} C, {params_path}")
+        sweep = amplitude_sweep(image, params_path, Path(folder) / "amplitude", args.frames, cycles,
+                                workers=args.workers)
+        for amplitude, level, figures in sweep:
+            print(f"  {amplitude:7.4f} V pp ({level:+6.1f} dB): SNDR {figures['sndr_db']:6.2f} dB, "
+                  f"codes {figures['lowest_code']} to {figures['highest_code']}")
+            rows.append([corner, f"{temperature:g}", f"{amplitude:.6g}", f"{level:.3f}", f"{figures['sndr_db']:.3f}",
+                         str(figures["lowest_code"]), str(figures["highest_code"])])
+    with open(table, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(AMPLITUDE_HEADER)
+        writer.writerows(rows)
+    print(f"model noise on, seed {DEFAULT_SEED}, {args.frames} frames, {cycles} cycles; table in {table}")
+
+
 COMMANDS = {"sine": sine_command, "agreement": agreement_command, "ramp": ramp_command}
 
 
@@ -852,12 +931,19 @@ def main(argv=None):
     samples = commands.add_parser("samples", help="SNDR and weights of each mismatch sample")
     samples.add_argument("--cycles", type=int, default=SINE_CYCLES)
     samples.add_argument("folder", help="output folder of the sample runs")
+    amplitude = commands.add_parser("amplitude", help="SNDR against input amplitude on the block runs of each corner")
+    amplitude.add_argument("--table", required=True, help="CSV table to write")
+    amplitude.add_argument("--frames", type=int, default=SINE_FRAMES)
+    amplitude.add_argument("--workers", type=int, default=1, help="model runs at once")
+    amplitude.add_argument("folders", nargs="+", help="block-run folders, one parameter file each")
     args = parser.parse_args(argv)
     try:
         if args.command in COMMANDS:
             COMMANDS[args.command]()
         elif args.command == "compare":
             compare_command(args)
+        elif args.command == "amplitude":
+            amplitude_command(args)
         else:
             samples_command(args)
     except (RunError, ValueError) as error:
