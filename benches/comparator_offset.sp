@@ -6,14 +6,17 @@ ibias vdd ibias 20u
 xbias ibias tail vdd 0 sar_bias
 
 * inputs
-* The search alters vdiffp and vdiffn, half the differential input each. vinsert adds a
-* known input offset (it lowers the positive input) for the check of the search.
+* The search alters vdiffp and vdiffn, half the differential input each. vinsertp and vinsertn
+* add a known input offset for the check of the search, half a side, so the common mode stays at
+* 0.9 V as in conversion. Inserted on one side only, the 1.5 mV common-mode step moved one
+* sample's offset by 0.06 mV, which the check then read as an error of the search.
 vcm cm 0 0.9
 vdiffp srcp cm dc 0
 vdiffn srcn cm dc 0
-vinsert srcq srcp dc 0
+vinsertp srcq srcp dc 0
+vinsertn srcr srcn dc 0
 rsrcp srcq topp 1k
-rsrcn srcn topn 1k
+rsrcn srcr topn 1k
 
 * top plates, 8 pF of MIM a side
 xtopp topp 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
@@ -44,8 +47,10 @@ xcomp topp topn comp_clk 0 0 ibias tail trim5 trim4 trim3 trim2 trim1 trim0 trim
 xloadn vdd q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xloadp 0 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
 
-* A millivolt decision is lost in the default integration error, so the tolerance is tightened.
-.option reltol=1e-4
+* The last halvings decide on a few tens of microvolts, which reltol=1e-4 got wrong on some
+* mismatch samples (the offset moved by one or two 0.02 mV steps with the netlist's source order),
+* so the tolerance is tightened to 1e-5.
+.option reltol=1e-5
 
 .control
 save q qn vdd
@@ -63,8 +68,10 @@ while pass < 2
   if pass = 1
     let shift = inserted
   end
-  let minus_shift = -shift
-  alter vinsert dc = $&minus_shift
+  let minus_half_shift = -shift / 2
+  let half_shift = shift / 2
+  alter vinsertp dc = $&minus_half_shift
+  alter vinsertn dc = $&half_shift
 
   let low = -span
   let high = span

@@ -34,8 +34,10 @@ vtrimh trim_half 0 {vdd * trim_half}
 xanalog srcp srcn vdd 0 clkin 0 trim5 trim4 trim3 trim2 trim1 trim0 trim_half
 + topp topn cinp topn q qn vdd 0 trim_analog
 
-* A millivolt decision is lost in the default integration error, so the tolerance is tightened.
-.option reltol=1e-4
+* The last halvings decide on a few tens of microvolts, which reltol=1e-4 got wrong on some
+* mismatch samples (the offset moved by one or two 0.02 mV steps with the netlist's source order),
+* so the tolerance is tightened to 1e-5.
+.option reltol=1e-5
 
 .control
 save q qn vdd
