@@ -38,14 +38,14 @@ xpreamp gatep topn outp outn tail 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 tr
 xlatch outp outn vdd setn resetn vdd 0 sar_strongarm
 
 .control
+* The bias is drawn, so its devices carry extraction names and its saturation voltage is not
+* probed. The tail voltage and the tail current row show its headroom.
 save topp topn outp outn tail vgatep#branch vtail#branch onoise_spectrum
-+ @m.xbias.xout1.msky130_fd_pr__nfet_01v8[vdsat]
 
 * operating point
 op
 let out_cm = (v(outp) + v(outn)) / 2
 let tail_vds = v(tail)
-let tail_vdsat = @m.xbias.xout1.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_current = i(vtail) * 1e6
 
 * low-frequency gain, top plates to outputs
@@ -85,6 +85,8 @@ let pole = freq[lower] * (freq[upper] / freq[lower]) ^ span
 
 * noise at 1 MHz, and at 30 MHz where the pair's thermal noise dominates
 * The spectrum is the plot before the integrated one that noise leaves current.
+* A save list of nodes alone keeps ngspice 45 from saving the noise spectrum, so it is cleared first.
+delete all
 noise v(outp, outn) vinp lin 2 1meg 30meg
 setplot previous
 if length(onoise_spectrum) <> 2
@@ -99,7 +101,6 @@ let pole_mhz = ac4.pole / 1e6
 let gain_v = ac1.gain
 let out_cm_v = op1.out_cm
 let tail_vds_v = op1.tail_vds
-let tail_vdsat_v = op1.tail_vdsat
 let tail_ua = op1.tail_current
 let pair_gate_ff = ac2.pair_gate * 1e15
 if gain_v <= 0 or pole_mhz <= 0 or pair_gate_ff <= 0 or in_nv <= 0 or white_nv <= 0 or tail_ua <= 0
@@ -110,7 +111,6 @@ echo "gain = $&gain_v"
 echo "pole_mhz = $&pole_mhz"
 echo "out_cm_v = $&out_cm_v"
 echo "tail_vds_v = $&tail_vds_v"
-echo "tail_vdsat_v = $&tail_vdsat_v"
 echo "tail_ua = $&tail_ua"
 echo "pair_gate_ff = $&pair_gate_ff"
 echo "preamp_in_nv = $&in_nv"
