@@ -161,7 +161,10 @@ Review after the first build
      - major
      - Each well returns to its rail about 1 ns before the switch gates
        open, so switch and dummy turn off with the same body.
-     - ``sampler`` (cubic residue); ``front_end``
+     - ``sampler`` (cubic residue); ``front_end``; ``sampler_wells`` in
+       ``signoff/sampler.toml`` on the drawn sampler (row
+       sampler_well_return, every well back within 5 % of its rail before its
+       switch's gate crosses threshold)
    * - DR14
      - Switch width for -70 dBc adds 0.22 to 0.29 pF to each top plate and
        pulls the full scale at fast_hot below the sine's 0.9 V peak.
@@ -203,7 +206,9 @@ Review after the first build
        its layout key. The noise bench places the preamp and latch one by
        one with a bench copy of their wiring, because its row is judged on
        the schematic.
-     - ``signoff/comparator.toml`` (lvs); the notes of ``signoff run``
+     - ``signoff/comparator.toml`` (lvs); the notes of ``signoff run``.
+       The same holds for the whole core: ``sar_analog`` lost its wire
+       estimates when it was drawn, and ``signoff/core.toml`` (lvs) compares it
    * - DR19
      - The latch copy in the noise bench could keep old devices after the
        latch is resized.
@@ -290,3 +295,79 @@ built and their last column names the runs that cover them.
        the datasheet's calibration section. The unit current stays on the
        tail's mirror, with a local reference that tracks process, and the
        datasheet gives the drift and the rule for calibrating again
+
+Review of the whole core drawn and of the power modes
+-----------------------------------------------------
+
+This review read the plan for drawing the sampler, the bias and the whole
+core, and for the power modes, with the landed cells, register, sign-off
+configuration and design notes. Its figures are estimates from the project's
+own numbers. DR27 and DR30 belong to the drawn core and are built. DR25,
+DR26, DR28 and DR29 belong to the power modes (the preamp's duty cycle,
+conversion on request and periodic calibration), which are not built yet, so
+their last column names the runs that are planned to cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - If the bias is turned off each frame by pulling the mirror's gates
+       low, about 1 pF of tail and trim gates recharges from 20 uA and drags
+       the trim's reference, so the first decisions of a frame and the first
+       calibration votes see an offset that the trim has not cancelled.
+     - critical
+     - Series switches in the mirror's output and the trim units' buses,
+       driven by one enable from the register. The diode, the mirror's gates
+       and the trim's reference stay biased whenever IBIAS flows.
+     - Power modes, not built yet: ``comparator_wake`` (DR28) is planned to
+       cover it
+   * - DR26
+     - A 0.18 mW row for back-to-back frames is out of reach by the plan's own
+       estimate of about 0.184 mW with the register's added flops.
+     - major
+     - A power table by parts, and the row at 0.19 mW at tt.
+     - Power modes, not built yet: ``power`` at tt is planned to cover it
+   * - DR27
+     - The built mirror gives 2.79 to 2.91 times IBIAS with the tail at 0.17
+       to 0.29 V, because its outputs sit 0.4 to 0.6 V below the diode's
+       drain, so a band of 3 plus or minus 3 % fails on a clean tree.
+     - major
+     - The drawn bias is held to the tail row's band of 2.7 to 3.3 at -40,
+       27 and 125 C with the tail at 0.2 V.
+     - ``bias`` in ``signoff/bias.toml`` (row bias_tail_ratio, 2.81 to 2.84
+       on the extracted bias at every corner and temperature)
+   * - DR28
+     - A code row cannot see a wrong first decision after the enable, because
+       the eight inputs decide their upper bits with tens of LSB of
+       overdrive.
+     - major
+     - An offset search on the first decision after the enable, after idle
+       and in a back-to-back frame, with 3 mV inserted each way.
+     - Power modes, not built yet: ``comparator_wake`` is planned to cover it
+   * - DR29
+     - Idles of 100 us inside the converter and power decks would take one
+       run to 40 to 120 CPU minutes a corner, and a fault aimed at ``power``
+       reruns the costliest bench.
+     - major
+     - Idles of a few microseconds in the decks, the 100 us case and the
+       power against rate in a make target outside CI, and the idle fault
+       caught by a short ``idle`` deck.
+     - Power modes, not built yet: the ``idle`` row, ``fault-idle-trim`` and
+       ``make power-rate`` are planned to cover it
+   * - DR30
+     - A coupling row that takes every moving net's coupling to the two top
+       plates fails on any array, because bit 9's bottom plate couples tens
+       of femtofarads to its own top plate and almost nothing to the other.
+     - minor
+     - A net on the axis is compared with itself, and each bottom plate and
+       driver input with the same bit of the other side, to its own plate
+       and across.
+     - ``core_coupling`` in ``signoff/core.toml`` (row core_coupling, at most
+       0.5 fF) and ``fault-core-coupling``, which runs the latch clock 40 um
+       beside one top plate with no shield

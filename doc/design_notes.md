@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the converter, each with its cause and fix, the attempts recorded against limits that are still missed, the transistor sine, the crossings and the CPU time of every bench. Figures come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER` unless a line says otherwise. Until the comparator was drawn they are all from the schematic. Since then every bench that holds `sar_comparator` simulates its extraction, and since the arrays and drivers were drawn it simulates theirs too, while the sampler and bias stay schematics. Each section says which it used.
+Failures met while building the converter, each with its cause and fix, the attempts recorded against limits that are still missed, the transistor sine, the crossings and the CPU time of every bench. Figures come from `signoff sim signoff/urbolt.toml BENCH --corner CORNER` unless a line says otherwise. Until the comparator was drawn they are all from the schematic. Since then every bench that holds `sar_comparator` simulates its extraction, since the arrays and drivers were drawn it simulates theirs too, and since the whole core was drawn every bench simulates the extraction of whatever it holds, the converter benches that of the whole core. Each section says which it used.
 
 ## Failures and fixes
 
@@ -14,13 +14,13 @@ The long-channel noise factor of 2/3 gave 9.0 nV/rtHz where the bench read 13.5.
 A regular-threshold PMOS pair saw only 0.58 to 0.77 V of Vsg from the low-threshold preamp loads, and a 1 mV decision took about 30 ns or failed. The latch tail and pair are now pfet_01v8_lvt like the loads.
 
 ### Wrong decisions from integration error
-At the default reltol, the delay and offset transients resolved 2 to 4 mV at the latch the wrong way, the offset search was not monotonic and the 3 mV insert read 2.7 mV. The comparator decks set `reltol=1e-4`. The insert now reads within 0.031 mV on every sample run so far.
+At the default reltol, the delay and offset transients resolved 2 to 4 mV at the latch the wrong way, the offset search was not monotonic and the 3 mV insert read 2.7 mV. The comparator decks set `reltol=1e-4`, and the offset and trim searches `reltol=1e-5` (see the offset search check below).
 
 ### Search state lost between transients
 A vector made with `let` after a `tran` belongs to that plot and was dropped with it. The offset search keeps its state in ngspice variables.
 
 ### Offset search and the mismatch draw
-The offset search steps the input with `alter` on the source, so every step of a sample sees the same devices, and each sample repeats the search with 3 mV inserted in series (row offset_search, at most 0.027 mV off over the 30 samples at tt). A probe deck outside the tree (one nfet_01v8 and a resistor, four samples) also read the drain voltage before and after `alterparam` with `reset` inside one sample run of `signoff sim`. It moved by under 0.001 mV, while the samples differed by 1.6 mV sigma, so that route keeps the draw as well in our runs.
+The offset search steps the input with `alter` on the source, so every step of a sample sees the same devices, and each sample repeats the search with 3 mV inserted in series, half on each input (row offset_search). A probe deck outside the tree (one nfet_01v8 and a resistor, four samples) also read the drain voltage before and after `alterparam` with `reset` inside one sample run of `signoff sim`. It moved by under 0.001 mV, while the samples differed by 1.6 mV sigma, so that route keeps the draw as well in our runs.
 
 ### Measures printed as figures
 ngspice's `meas` prints `name = value`, which sign-off reads as a figure. Every deck sends its measure output to a log file in the run folder and prints only its own figures.
@@ -91,6 +91,9 @@ ngspice lowers the case of paths in a `.model` string parameter, so a `sim_args`
 
 ### Planted trim fault on a stale image
 The first sign-off run reported `fault-trim-sign` as not caught: every code and residual in the patched copy equalled the clean run's. The patch changed `rtl/sar_logic.sv`, but the `trim` bench co-simulates the compiled image in `build/rtl`, which the copy had taken as it was. The fault now rebuilds the image in the copy with `make rtl` before it runs.
+
+### Offset search check near its limit
+With the trim in place, the offset search check read 0.090 mV on sample 23 against its 0.1 mV. More halvings would not have helped, because the error was not the search's resolution. The check inserted its 3 mV on the positive input alone, which lowers the common mode by 1.5 mV, and that alone moved sample 23's offset by -0.059 mV. With the 3 mV split half on each input the sample read 0.008 mV, but sample 8 then read 0.051 mV, because at `reltol=1e-4` the last decisions, a few tens of microvolts from the threshold, moved with any change to the netlist. The offset deck and the trim search now run at `reltol=1e-5`, and the check reads at most 0.012 mV over the 30 samples at tt, at the search's resolution, with the offset sigma unchanged at 2.30 mV (`signoff sim signoff/urbolt.toml comparator_offset --corner tt`, extracted comparator, before the core was drawn). The tighter tolerance costs about 37 % more CPU in both searches. The trim search keeps its one-sided insertion, because calibration and search see the same common-mode shift there.
 
 ### Threshold that follows the last decision
 With the trim drawn, the model's delay sweep at slow_cold stopped, because the decision at 0.1 mV past the offset, which follows a 50 mV decision of the other sign, never moved. The offset search starts each trial from reset and decides twice on the same input, so it does not see the last decision. On the extraction at slow_cold a 0.2 mV overdrive after the opposite decision resolves in 3.19 ns and 0.1 mV does not, so the threshold follows the last decision by 0.1 to 0.2 mV. The schematic resolves 0.1 mV (1.69 ns) and not 0.05 mV, and the drawn comparator before the trim resolved 0.1 mV (3.91 ns). The extra is about 0.1 LSB, below what the converter rows resolve, so we did not redraw for it. The model leaves out a decision within 0.25 mV of the offset that does not move at all, and prints which one, rather than stopping.
@@ -306,7 +309,7 @@ Each unit is two nfet_01v8 0.42/5 devices, about 0.24 uA at tt. Bit k has 2^k un
 
 The slow and hot crossing (ss, 1.62 V, 125 C) gives 0.484 mV a step and 15.0 / 15.5 mV of range, and the step at tt is 0.363 mV at -40 C and 0.500 mV at 125 C (`comparator_offset` at codes 0, 32 and 63). The trim devices add 2.6 uA of supply current for the reference and about 8 uA for the units, which run at every code.
 
-The comparator noise at code 32 is 150, 125 and 188 uV at the three corners (`comparator_noise`, schematic). At codes 0 and 63 it is 163, 134 and 204 uV, because the 8 uA of trim current through one load lowers the gain by about 7 %. That is inside the specification's 300 uV, and at fast_hot 4 uV over the 200 uV stretch target, which is read at code 32 and met there. The untrimmed offset over 30 mismatch samples at code 32 is 2.30 mV sigma (`comparator_offset`). The check of its search (row offset_search) now reads up to 0.090 mV against 0.1 mV on one sample (sample 23), where it read 0.051 mV at most before the trim, so that row's margin is thin.
+The comparator noise at code 32 is 150, 125 and 188 uV at the three corners (`comparator_noise`, schematic). At codes 0 and 63 it is 163, 134 and 204 uV, because the 8 uA of trim current through one load lowers the gain by about 7 %. That is inside the specification's 300 uV, and at fast_hot 4 uV over the 200 uV stretch target, which is read at code 32 and met there. The untrimmed offset over 30 mismatch samples at code 32 is 2.30 mV sigma (`comparator_offset`). The check of its search (row offset_search) read up to 0.090 mV against 0.1 mV on one sample (sample 23) when the trim landed, and reads at most 0.012 mV since the search was mended (see the failures above).
 
 ### Shorting switch
 `sar_short` is a transmission gate of nfet_01v8_lvt 3/0.15 and pfet_01v8_lvt 6/0.35 with its own inverter, drawn beside the preamp inputs with each device a single finger between `inp` and `inn`. The `short_switch` rows run at -40, 27 and 125 C at every corner.
@@ -355,6 +358,66 @@ The drift alone is 1.02 mV at 3 sigma to -40 C (15.3 uV a degree) and 1.91 mV to
 
 ### Converter after calibration
 Every deck that co-simulates the register calibrates first and starts its inputs 3 us later. The converter at tt, slow_cold and fast_hot found codes 32, 31 and 32, and its codes lie within 0.464, 0.452 and 0.417 LSB of their line (0.82, 0.46 and 0.71 before the trim), with gain errors of 4.83, 3.59 and 6.12 %. The model gives 59.80, 59.10 and 59.35 dB and agrees with the transistor codes to 0 LSB. The power at tt is 0.216 mW (0.186 mW before), averaged over the first conversion frame after calibration. The power bench clocks the three calibration frames at 64 MHz, which only bring the register to that frame, and this moved the figure by 0.2 uW. About 19 uW of the rise is the trim's reference and units at 1.8 V, and the rest, which we did not split further, comes with the larger register (313 cells, 73 of them flip-flops). The 128-frame transistor sine after calibration gives 60.05, 58.39 and 60.66 dB (`make sine FRAMES=128 SEGMENT=64`), codes 29 to 994, 35 to 988 and 23 to 1000.
+
+## The whole core drawn
+
+The sampler and the bias are drawn by `layout/sar_sampler.py` and `layout/sar_bias.py`, and `layout/sar_analog.py` places the GDS of every drawn block as a cell instance and draws the wires between them. `signoff/sampler.toml`, `signoff/bias.toml` and `signoff/core.toml` sign the three off. In `signoff/urbolt.toml` every block now has its layout key, `sar_analog` among them, and `sar_analog_wires` is gone. sign-off extracts the listed parent whole, flat from its own GDS, while each child keeps its own extraction for the block benches (seen first on a two-driver trial cell, then on the core), so `converter`, `converter_mismatch`, `front_end`, `kickback`, `power`, `model`, `agreement` and `make sine` simulate one extraction of the whole core, and their rows read "met" where they held only drawn blocks.
+
+The trim benches (`trim`, `trim_inserted`, `trim_range`) keep their own assembly of the drawn sampler, comparator and bias with an 8 pF kit MIM on each plate (`benches/trim_analog.sp`). Their seeded noise and inserted offset are sources in series between a plate and the comparator's input, and the extracted core has no such node. These rows read "met" too, because every cell they hold is drawn, but they do not carry the core's plate wiring.
+
+### Sampler
+
+The sampler is 57.3 by 38.9 um. Each side holds its nfet switch in a p-well isolated by deep n-well with its VDD ring, its pfet switch in an n-well of its own, the dummies in wells at the rails and the well-follow and well-return devices beside them. The two sides are mirror images about the block's centre, where the phase drivers sit and feed both sides through gate lines of equal length. The parasitic-diode instances left `sar_sampler` for `sar_sampler_wells` (`cells/sar_sampler_wells.sp`), because Magic makes no device for a well junction and LVS could never match them. With the whole core drawn, no deck places that subcircuit. It stays as the record of the junctions for a schematic run of the sampler, whose parent connects it as `xwells xsampler.nwp xsampler.nwn vdd vss sar_sampler_wells`.
+
+In the diodes' place the extraction carries each switched n-well as area capacitance to the substrate, 13.9 fF to VSS from 102 um^2 at 120 aF/um^2, plus about 12 fF of wiring to the input, the top plate, the p-well and VDD. That is 25.9 fF in all, against about 5 to 9 fF of junction in the schematic's diode. The deep n-well and its ring add 58.8 fF between VDD and VSS. Nothing is extracted between the isolated p-well and its deep n-well (about 26 fF by area), which the schematic leaves out as well (sampler-pwell-diode in `signoff/pending`). The wells return more slowly on the extraction, within 5 % of their rail 0.29 to 0.41 ns after the edge for the p-well and 0.52 to 0.92 ns for the n-well, against 0.18 to 0.27 and 0.37 to 0.64 ns on the schematic with its diodes. The extracted gate lines slow the gate edges by more than that, so the lead of the wells over the gates grows.
+
+The well-return row (`sampler_wells`, in `signoff/sampler.toml`) reads the shortest time from a well coming within 5 % of its rail to its own switch's gate crossing threshold, over both sides and held inputs of 0.4, 0.9 and 1.4 V. The thresholds come from replica devices in the deck with their bodies at the rails. A first form of the row, the well's distance from its rail at the gate's crossing, failed even on the schematic (5 to 6 % at tt), because the pfet's gate edge kicks its n-well about 0.19 V above VDD for a few hundred picoseconds. The nfet at 1.4 V, and at 0.9 V at slow_cold, is left out, because with its body at VSS it is already off and the well's return itself opens it.
+
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| well lead over the gate (ns), at least 0 | 1.24 | 1.78 | 0.97 | `sampler_wells`, extracted |
+| the same, schematic with its diodes | 1.04 | 1.46 | 0.83 | `sampler_wells --schematic` with `sar_sampler_wells` placed |
+| tracking HD3 (dBc), at most -66 | -89.05 | -67.30 | -93.37 | `sampler`, extracted sampler and bias |
+| the same, schematic | -89.0 | -67.4 | -93.4 | `sampler`, last release |
+| hold feedthrough (%), at most 0.05 | 0.0010 | 0.0064 | 0.0029 | `sampler`, extracted |
+| injection gain (%), at most 1.5 | 0.21 | 0.14 | 0.10 | `sampler`, extracted |
+| the same, schematic | 0.47 | 0.29 | 0.48 | `sampler`, last release |
+
+The first drawing missed the feedthrough row by about three times (0.154 % at tt and 0.129 % at slow_cold), from about 14 fF between each top plate and its own input through the metal that runs side by side over the switch's fingers. The schematic cannot show it, and no rearrangement that was tried cut it far enough. Each side now carries a metal 4 plate on its top plate over a metal 3 plate on the other side's input, sized so that topp couples 14.70 fF to vinn against 14.58 fF to vinp (topn 15.39 against 15.46 fF). It cancels for a differential input step only, because a common-mode step moves both plates alike, which the comparator rejects. It adds about 15 fF to each plate, which the full-scale budget covers, and it made the block 38.9 um high instead of 26.4 um. The held HD3 at tt, which is printed and not a row, reads -66.07 dBc on the extraction against -68.7 dBc on the schematic.
+
+### Bias
+
+The bias is 25.0 by 17.0 um: eight 11/2 fingers in one row, O O O D D O O O, with a dummy at each end. Because the diode sits in the middle, the outer strips are the tail, so the end dummies have their drain on the tail and their gate and source on VSS. They are in the schematic, since LVS cannot drop them as shorted dummies. The tail over IBIAS with the tail held at 0.2 V reads 2.811 to 2.835 at every corner and at -40, 27 and 125 C on the extraction (`signoff run signoff/bias.toml`), and 2.815, 2.832 and 2.825 on the schematic at tt, against the band of 2.7 to 3.3 (DR27).
+
+### Comparator inputs
+
+`inp` and `inn` now end on metal 4 at the comparator's top edge, 1.62 um either side of the input pair's axis, and cross the band-limit capacitors on metal 5 over the outn plate. This adds 7.5 and 7.6 fF to the two inputs (18.3 and 17.4 fF in all), and their coupling to each other rises from 3.6 to 6.0 fF. The drawn comparator's delay is 1.06, 2.38 and 0.81 ns at tt, slow_cold and fast_hot (`signoff run signoff/comparator.toml`), against 2.36 ns at slow_cold before.
+
+### Assembly
+
+The core is 339.4 by 153.6 um. The arrays stand side by side with their driver rows under them on the bottom edge, the sampler between their top edges, the comparator under the sampler and the bias under the comparator. The core is a mirror image about the comparator's input pair, and array N and its driver row are the mirror of array P's. The analog pins (VINP, VREF, IBIAS, VDD, VSS, VINN) are on the top edge and the register's on the bottom edge. The core is wider than the plan's 300 um, because the input pair sits 13.6 um from the comparator's left edge and 46.4 um from its right, so a mirror about the pair sets the arrays about 93 um apart, and the seven trim lines pass on the N side. Drawing the comparator with its pair on its centre line would take about 35 um off.
+
+Each top plate runs on metal 4 from its array's top edge to the sampler and down to the comparator's input, over a metal 3 VSS shield that reaches into the array's dummy ring (which also ties the ring to VSS), and the two runs are mirror images of equal length. The script reads every block's ports and outline from the labels of its GDS, strips the blocks' own labels so that nets of the same name in two blocks (P's and N's `b9`) are not joined in the flat extraction, and stops when a wire of its own touches a block's metal anywhere but at that block's port for the same net.
+
+Magic extracts the core in 2.6 s, and `signoff run signoff/core.toml` (DRC, LVS with 2336 devices and 37 ports, extraction, the coupling row and its fault) takes 36 s wall and 50 s CPU.
+
+### Coupling to the top plates
+
+`core_coupling` reads the capacitors of the core's extraction. For every net that moves between the hold and the last decision it prints the difference between its coupling to one top plate and its mirror's coupling to the other: the nets on the axis (`comp_clk`, `q`, `qn`, `sample` and the sampler's phases, the trim and calibration lines) against themselves, and each bottom plate and driver input against the same bit of the other side, to its own plate and across (DR30). It also prints each plate's capacitance to fixed nodes.
+
+| figure | value |
+|---|---|
+| worst difference (fF), at most 0.5 | 0.074, on `sample`, which crosses the P plate under its shield |
+| topp to VSS, VDD, VREF and IBIAS (fF) | 121.8 |
+| topn to the same (fF) | 121.3 |
+| the array alone, top plate to VSS (fF) | 78.1 |
+| planted fault, 40 um of unshielded `comp_clk` beside topp (fF) | 3.71 |
+
+The first run read 0.65 fF from `trim4` to topn, where the plate crossed the comparator. A metal 4 VSS guard under each plate's run across the comparator fixed it. The drawn routes, shields and sampler add about 44 fF to each plate, against the 170 fF a side that the full-scale budget leaves. The row is judged once, at tt, because the extraction's wiring capacitors are the same at every corner, and sign-off refuses a command bench that prints one figure at every corner without reading the corner (`core-coupling-corners` in `signoff/pending`).
+
+Outside the row's nets, the preamp's outputs couple unequally to the two plates (topp to outn 4.8 fF against topn to outn 2.9 fF, and topp to outp 0.37 fF against topn to outp 1.84 fF). That sits inside the drawn comparator, and its effect is in the kickback row.
+
+The planted fault `fault-dac-msb-to-bit8` now wires the MSB group's bus to the bit 8 driver in the core's schematic and in its assembly alike, so LVS still matches and the model's SNDR row sees the broken weights.
 
 ## CPU time per bench
 
