@@ -32,28 +32,29 @@ FRAME_RATE_KHZ = 1000.0
 PALETTE_COLOURS = 64
 
 # What each bench simulates. The netlist column of values.csv reads "schematic"
-# for every row of this configuration, so the source is named here instead.
+# for a row whose bench holds any cell simulated from its netlist, so the source
+# is named here instead.
 SOURCES = {
-    "converter": "`converter`, transistors with the extracted comparator, arrays and drivers",
-    "converter_mismatch": "`converter_mismatch`, extracted comparator, arrays and drivers, kit mismatch",
-    "power": "`power`, extracted comparator, arrays and drivers, register in the kit's cells",
+    "converter": "`converter`, extracted whole core",
+    "converter_mismatch": "`converter_mismatch`, extracted whole core, kit mismatch",
+    "power": "`power`, extracted whole core, register in the kit's cells",
     "comparator_noise": "`comparator_noise`, schematic, `.noise` estimate",
-    "comparator_delay": "`comparator_delay`, extracted",
-    "comparator_offset": "`comparator_offset`, extracted, kit mismatch",
-    "kickback": "`kickback`, extracted comparator, arrays and drivers",
-    "front_end": "`front_end`, extracted comparator, arrays and drivers",
-    "sampler": "`sampler`, schematic sampler, extracted arrays and comparator as load",
+    "comparator_delay": "`comparator_delay`, extracted comparator",
+    "comparator_offset": "`comparator_offset`, extracted comparator, kit mismatch",
+    "kickback": "`kickback`, extracted whole core",
+    "front_end": "`front_end`, extracted whole core",
+    "sampler": "`sampler`, extracted sampler with the extracted arrays and comparator as load",
     "dac_driver": "`dac_driver`, extracted driver and array",
-    "preamp": "`preamp`, schematic",
-    "model": "`model`, real-number model with parameters from block runs on the extracted comparator and arrays",
-    "agreement": "`agreement`, model against transistors with the extracted comparator and arrays",
+    "preamp": "`preamp`, schematic preamp on the extracted bias",
+    "model": "`model`, real-number model with parameters from block runs on the extracted blocks and whole core, noise from the schematic `.noise` estimate",
+    "agreement": "`agreement`, model against transistors on the extracted whole core",
     "linearity": "`make linearity`, model on a slow ramp, nominal and five mismatch samples at tt",
-    "amplitude": "`make amplitude`, model with parameters from block runs on the extracted comparator and arrays",
+    "amplitude": "`make amplitude`, model with parameters from block runs on the extracted blocks and whole core",
     "logic": "`logic`, RTL in Icarus",
     "flow": "`flow`, the register through the stock flow",
-    "trim": "`trim`, calibration with the co-simulated register and seeded noise on the extracted comparator, kit mismatch",
-    "trim_inserted": "`trim_inserted`, calibration with the co-simulated register and seeded noise on the extracted comparator",
-    "trim_range": "`trim_range`, offset search at trim codes 0, 32 and 63, extracted comparator",
+    "trim": "`trim`, calibration with the co-simulated register and seeded noise on the extracted comparator, sampler and bias, kit mismatch",
+    "trim_inserted": "`trim_inserted`, calibration with the co-simulated register and seeded noise on the extracted comparator, sampler and bias",
+    "trim_range": "`trim_range`, offset search at trim codes 0, 32 and 63, extracted comparator, sampler and bias",
     "short_switch": "`short_switch`, schematic",
 }
 

@@ -117,7 +117,7 @@ The `front_end` bench holds 37 inputs over +-0.9 V, sets the DAC to the last dec
 | 2 | switched wells, nfet 16 um and pfet 100 um, nfet dummy at 0.75 | 0.36 | | |
 | 3 | as 2, preamp release after the switches at every corner | 0.33 | 0.34 | 0.43 |
 
-On the drawn arrays and drivers, with the redrawn comparator, the same bench reads 0.37, 0.33 and 0.39 LSB at tt, slow_cold and fast_hot. The row is recorded as out of reach in `signoff/urbolt.toml`, with the three attempts above written out in `signoff/attempts/`, and stays printed as unmet with 0.39 LSB.
+On the drawn arrays and drivers, with the redrawn comparator, the same bench reads 0.37, 0.33 and 0.39 LSB at tt, slow_cold and fast_hot. On the extracted whole core it reads 0.20, 0.25 and 0.33 LSB. The drawn sampler's injection gain is less than half the schematic's (0.21, 0.14 and 0.10 % against 0.47, 0.29 and 0.48 %), and with it the bow of the held transfer, but fast_hot still misses. The row is recorded as out of reach in `signoff/urbolt.toml`, with the three attempts above written out in `signoff/attempts/`, and stays printed as unmet with 0.39 LSB.
 
 The departure is now largest at the ends of the range and opposite in sign to the middle, the shape of a charge that loses slope where each switch device stops conducting at the hold. Most of it is the main switches' channel charge: the dummies and junctions move it only a little, and half-width switches cut it threefold. Those switches, though, would double Ron and miss the tracking row at slow_cold, where the present widths leave -67.8 dBc against -66 dBc. The row stays open with 0.43 LSB at fast_hot.
 
@@ -418,6 +418,25 @@ The first run read 0.65 fF from `trim4` to topn, where the plate crossed the com
 Outside the row's nets, the preamp's outputs couple unequally to the two plates (topp to outn 4.8 fF against topn to outn 2.9 fF, and topp to outp 0.37 fF against topn to outp 1.84 fF). That sits inside the drawn comparator, and its effect is in the kickback row.
 
 The planted fault `fault-dac-msb-to-bit8` now wires the MSB group's bus to the bit 8 driver in the core's schematic and in its assembly alike, so LVS still matches and the model's SNDR row sees the broken weights.
+
+### Converter on the whole core
+
+The converter benches were run on the whole core's extraction in one `signoff run signoff/urbolt.toml` (shared machine), against the same benches on the last release's tree, where the sampler and bias were schematics and the wires between blocks were estimates in `sar_analog_wires`.
+
+| figure | estimated wires, tt / slow_cold / fast_hot | whole core, tt / slow_cold / fast_hot |
+|---|---|---|
+| codes from their best-fit line (LSB) | 0.46 / 0.45 / 0.42 | 0.46 / 0.58 / 0.61 |
+| gain error (%) | 4.83 / 3.59 / 6.12 | 6.07 / 4.62 / 7.43 |
+| differential full scale (V) | 0.954 / 0.965 / 0.942 | 0.943 / 0.956 / 0.931 |
+| top-plate attenuation of the DAC step | 0.9599 / 0.9709 / 0.9445 | 0.9471 / 0.9601 / 0.9294 |
+| front-end transfer at balance (LSB) | 0.35 / 0.33 / 0.39 | 0.20 / 0.25 / 0.33 |
+| kickback (uV) | 34.1 / 17.3 / 51.9 | 32.4 / 15.2 / 45.0 |
+| codes with mismatch, worst of 5 (LSB) | 0.66 at tt | 0.46 at tt |
+| power at tt (mW) | 0.216 | 0.217 |
+| model SNDR, 1024 frames with noise (dB) | 59.80 / 59.10 / 59.35 | 60.48 / 60.06 / 59.63 |
+| model against transistor codes (LSB) | 0 / 0 / 0 | 0 / 0 / 0 |
+
+The drawn plates, shields and sampler add about 44 fF to fixed nodes on each plate, against the estimate's 10 fF, so the attenuation falls by about 1.3 % and the gain error rises by about as much. The full scale at fast_hot is 0.931 V, above the 0.92 V floor by 1.2 %. The smaller injection gain of the drawn sampler straightens the held transfer, which shows in the front-end row and the model's SNDR. The preamp bench no longer prints the saturation voltage of the bias's output device, because the drawn bias's devices carry extraction names, and its tail current row still holds (56.1 to 57.9 uA at tt over -40 to 125 C).
 
 ## CPU time per bench
 
