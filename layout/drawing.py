@@ -49,6 +49,15 @@ class Drawing:
     def square(self, layer, x, y, size, net=None):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
+    def poly_pad(self, x, y, net):
+        """Poly pad with its contact up to metal 1."""
+        self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165, net)
+        self.square("licon", x, y, 0.17)
+        self.square("npc", x, y, 0.37)
+        self.box("li", x - 0.095, y - 0.175, x + 0.095, y + 0.175, net)
+        self.square("mcon", x, y, 0.17)
+        self.square("met1", x, y, 0.32, net)
+
     def label(self, net, layer, x, y):
         self.labels.append((net, layer, x, y))
 

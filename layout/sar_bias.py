@@ -44,15 +44,6 @@ WIDTH = 2 * MARGIN + len(FINGERS) * L + len(STRIPS) * STRIP
 
 
 class Block(Drawing):
-    def gate_contact(self, x, y, net):
-        """Poly pad to metal 1."""
-        self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165, net)
-        self.square("licon", x, y, 0.17)
-        self.square("npc", x, y, 0.37)
-        self.box("li", x - 0.095, y - 0.175, x + 0.095, y + 0.175, net)
-        self.square("mcon", x, y, 0.17)
-        self.square("met1", x, y, 0.32, net)
-
     def via1(self, x, y, net):
         self.square("via", x, y, 0.15)
         self.box("met1", x - COLUMN / 2, y - 0.16, x + COLUMN / 2, y + 0.16, net)
@@ -84,7 +75,7 @@ def draw():
     for centre, kind in zip(centres, FINGERS):
         if kind == "dummy":
             block.box("poly", centre - L / 2, DUMMY_GATE, centre + L / 2, DEVICE[1] + ENDCAP, "vss")
-            block.gate_contact(centre, DUMMY_GATE, "vss")
+            block.poly_pad(centre, DUMMY_GATE, "vss")
             block.box("li", centre - 0.095, sum(VSS_RAIL) / 2, centre + 0.095, DUMMY_GATE, "vss")
         else:
             block.box("poly", centre - L / 2, DEVICE[0] - ENDCAP, centre + L / 2, GATE, "ibias")
@@ -93,7 +84,7 @@ def draw():
 
     # gate contacts on every active finger, up to the ibias line
     for centre in active:
-        block.gate_contact(centre, GATE, "ibias")
+        block.poly_pad(centre, GATE, "ibias")
         block.box("met1", centre - COLUMN / 2, GATE, centre + COLUMN / 2, TRACKS["ibias"], "ibias")
         block.via1(centre, TRACKS["ibias"], "ibias")
 

@@ -82,12 +82,7 @@ class Block(Drawing):
 
     def gate_stack(self, x, y, net):
         """Poly to metal 2 at one routing level."""
-        self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165, net)
-        self.square("licon", x, y, 0.17)
-        self.square("npc", x, y, 0.37)
-        self.box("li", x - 0.095, y - 0.175, x + 0.095, y + 0.175, net)
-        self.square("mcon", x, y, 0.17)
-        self.square("met1", x, y, 0.32, net)
+        self.poly_pad(x, y, net)
         self.square("via", x, y, 0.15)
 
     def drop(self, x, y_from, y_to, net, channel):

@@ -154,15 +154,6 @@ class Block(Drawing):
     def spine(self, x, y0, y1, net):
         self.box("met3", x - SPINE / 2, min(y0, y1) - 0.2, x + SPINE / 2, max(y0, y1) + 0.2, net)
 
-    def gate_contact(self, x, y, net):
-        """Poly pad to metal 1."""
-        self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165, net)
-        self.square("licon", x, y, 0.17)
-        self.square("npc", x, y, 0.37)
-        self.box("li", x - 0.095, y - 0.175, x + 0.095, y + 0.175, net)
-        self.square("mcon", x, y, 0.17)
-        self.square("met1", x, y, 0.32, net)
-
     # devices
 
     def diffusion(self, kind, x0, y0, x1, y1, lvt=False):
@@ -187,7 +178,7 @@ class Block(Drawing):
             contact = (centres[0] + centres[-1]) / 2
         self.box("poly", min(centres[0] - length / 2, contact - 0.135), DEVICE_GATE - 0.165,
                  max(centres[-1] + length / 2, contact + 0.135), DEVICE_GATE + 0.165, gate)
-        self.gate_contact(contact, DEVICE_GATE, gate)
+        self.poly_pad(contact, DEVICE_GATE, gate)
         line = GATES[gate]
         self.riser(contact, DEVICE_GATE, line - 0.16, gate)
         self.via1(contact, line, gate)
@@ -230,7 +221,7 @@ class Block(Drawing):
         for strip in drains:
             self.riser(strip, spans["lower"][0], spans["upper"][1], drain)
         self.box("poly", strips[0] - 0.135, DRIVER_GATE - 0.165, centres[-1] + length / 2, DRIVER_GATE + 0.165, gate)
-        self.gate_contact(strips[0], DRIVER_GATE, gate)
+        self.poly_pad(strips[0], DRIVER_GATE, gate)
         self.square("via", strips[0], DRIVER_GATE, 0.15)
         self.square("met2", strips[0], DRIVER_GATE, 0.32, gate)
         return drains

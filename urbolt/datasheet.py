@@ -296,19 +296,28 @@ LINEARITY_HEADER = ["run", "hits_per_code", "dnl_min_lsb", "dnl_max_lsb", "worst
 NOMINAL_RUN = "tt nominal"
 
 
-def read_linearity(path):
-    """Rows of the linearity table that `make linearity` writes, as {run: fields}."""
+def csv_rows(path, name, header):
+    """(line number, fields) of a CSV table that `make NAME` writes, its header checked."""
     path = Path(path)
     if not path.is_file():
-        raise ValueError(f"{path}: no linearity table (run make linearity first)")
+        raise ValueError(f"{path}: no {name} table (run make {name} first)")
     with path.open(newline="") as stream:
         lines = list(csv.reader(stream))
-    if not lines or lines[0] != LINEARITY_HEADER:
-        raise ValueError(f"{path}: not a linearity table, the header is not {','.join(LINEARITY_HEADER)}")
-    runs = {}
+    if not lines or lines[0] != header:
+        raise ValueError(f"{path}: not {'an' if name[0] in 'aeiou' else 'a'} {name} table, "
+                         f"the header is not {','.join(header)}")
+    numbered = []
     for line_number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(LINEARITY_HEADER):
-            raise ValueError(f"{path}:{line_number}: {len(fields)} fields, not {len(LINEARITY_HEADER)}")
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{line_number}: {len(fields)} fields, not {len(header)}")
+        numbered.append((line_number, fields))
+    return numbered
+
+
+def read_linearity(path):
+    """Rows of the linearity table that `make linearity` writes, as {run: fields}."""
+    runs = {}
+    for line_number, fields in csv_rows(path, "linearity", LINEARITY_HEADER):
         row = dict(zip(LINEARITY_HEADER, fields))
         try:
             figures = {name: float(row[name]) for name in ("dnl_min_lsb", "dnl_max_lsb",
@@ -347,17 +356,8 @@ def read_amplitude(path):
 
     Every corner must hold the same amplitudes, rising.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no amplitude table (run make amplitude first)")
-    with path.open(newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != AMPLITUDE_HEADER:
-        raise ValueError(f"{path}: not an amplitude table, the header is not {','.join(AMPLITUDE_HEADER)}")
     corners = {}
-    for line_number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(AMPLITUDE_HEADER):
-            raise ValueError(f"{path}:{line_number}: {len(fields)} fields, not {len(AMPLITUDE_HEADER)}")
+    for line_number, fields in csv_rows(path, "amplitude", AMPLITUDE_HEADER):
         try:
             numbers = [float(field) for field in fields[2:5]] + [int(field) for field in fields[5:]]
         except ValueError:
