@@ -84,14 +84,14 @@ The drawn comparator, with its offset trim and shorting switch, is 59.95 by 54.1
 | VDD, VSS | supply | 1.62 to 1.98 V | analog core and register |
 | VREF | supply | 1.0 V | DAC reference, driven through 10 ohm in the testbenches |
 | IBIAS | input | 20 uA into the pin | sunk by the bias mirror's diode |
-| VINP, VINN | input | 0.4 to 1.4 V each, 0.9 V common mode | differential full scale plus or minus 0.94 to 0.97 V over the corners |
+| VINP, VINN | input | 0.4 to 1.4 V each, 0.9 V common mode | differential full scale plus or minus 0.93 to 0.96 V over the corners |
 | CLK | input | 16 MHz | 16 cycles a conversion |
 | RST_N | input | active low | clears the register and parks the DAC at the start code |
 | DOUT[9:0], DVALID | output | VDD logic | straight binary, about 512 at zero differential input, 0 and 1023 at and beyond the full scale |
 | CAL | input | VDD logic | a rising edge requests an offset calibration, taken through two flip-flops |
 | TRIM[5:0] | output | VDD logic | comparator trim code in use, offset binary, 32 the middle |
 
-The full scale is VREF times the top-plate attenuation, over one plus the sampler's injection gain, measured as half the input span of 1024 codes on the line fitted to the eight DC codes (`full_scale_v` of `converter`, extracted comparator, arrays and drivers): 0.954 V at tt, 0.965 V at slow_cold and 0.942 V at fast_hot. A differential input beyond it reads 0 or 1023, so a 2 V peak-to-peak sine reaches both ends of the code range at every corner.
+The full scale is VREF times the top-plate attenuation, over one plus the sampler's injection gain, measured as half the input span of 1024 codes on the line fitted to the eight DC codes (`full_scale_v` of `converter`, extracted whole core): 0.943 V at tt, 0.956 V at slow_cold and 0.931 V at fast_hot. A differential input beyond it reads 0 or 1023, so a 2 V peak-to-peak sine reaches both ends of the code range at every corner.
 
 ## Conversion frame
 

@@ -2,18 +2,18 @@
 
 Urbolt is a 10-bit successive-approximation converter macro on SKY130 that converts a differential input at 1 MS/s from a 16 MHz clock. The input is sampled on the top plates of two binary MIM capacitor arrays of about 8 pF each, and the same arrays then subtract the DAC estimate by switching their bottom plates between VREF and VSS. Because the two arrays switch in complementary steps, the top plates stay at the 0.9 V input common mode through the whole conversion. A static preamplifier ahead of a StrongARM latch makes each decision, and a register in sky130_fd_sc_hd standard cells runs the 16-cycle frame and presents the code.
 
+![drawn analog core](sar_analog.png)
+
+The analog core is drawn as one 339.4 by 153.6 um block, assembled from the drawn sampler (57.3 by 38.9 um), the two capacitor arrays (115.6 by 123.6 um each, 32 by 32 units inside a ring of dummy units), their rows of ten bottom-plate drivers (113.2 by 18.0 um each), the comparator (preamplifier with its offset trim, shorting switch, StrongARM latch and SR latch, 59.95 by 54.13 um) and the bias (25.0 by 17.0 um). The core is a mirror image about the comparator's input pair, with the analog pins on its top edge and the register's pins on its bottom edge. Every converter figure below is taken on one extraction of the whole core, with its real wires, and every block figure on its block's own extraction.
+
 ![drawn comparator](sar_comparator.png)
-
-The comparator (preamplifier with its offset trim, shorting switch, StrongARM latch and SR latch) is drawn as one 59.95 by 54.13 um block, each capacitor array as a 115.6 by 123.6 um block of 32 by 32 units inside a ring of dummy units, and the ten bottom-plate drivers of an array as one 113.2 by 18.0 um row. Every figure that involves these blocks is taken on their extracted netlists. The sampler and the bias are still schematics, and the wires between blocks are estimates from a floor plan.
-
-![drawn capacitor array](sar_cdac.png)
 
 Main features:
 
 - 10 bits at 1 MS/s, straight binary output with a one-cycle DVALID strobe
-- differential full scale of plus or minus 0.94 to 0.97 V over the corners at a 0.9 V common mode, with codes 0 and 1023 beyond it
+- differential full scale of plus or minus 0.93 to 0.96 V over the corners at a 0.9 V common mode, with codes 0 and 1023 beyond it
 - 1.62 to 1.98 V single supply, 1.0 V reference, 20 uA bias current
-- 0.216 mW at 1.8 V and 27 C, reference included
+- 0.217 mW at 1.8 V and 27 C, reference and bias current included
 - bottom-plate switching that holds the top-plate common mode, so the comparator sees one common mode at every bit
 - comparator offset calibration after reset and on request, leaving under 0.5 mV at 3 sigma at the calibration temperature
 
@@ -40,11 +40,11 @@ The full scale is set by the DAC step as the top plates see it, so it is smaller
 
 | corner | full scale (V) | gain error against 2 VREF (%) | source |
 |---|---|---|---|
-| tt | 0.954 | 4.83 | `converter`, extracted comparator, arrays and drivers, schematic sampler and bias, estimated wires |
-| slow_cold | 0.965 | 3.59 | the same bench |
-| fast_hot | 0.942 | 6.12 | the same bench |
+| tt | 0.943 | 6.07 | `converter`, extracted whole core |
+| slow_cold | 0.956 | 4.62 | the same bench |
+| fast_hot | 0.931 | 7.43 | the same bench |
 
-These come from `signoff sim signoff/urbolt.toml converter --corner CORNER` at each corner, on the drawn comparator, arrays and drivers of this release. The full scale must stay above 0.92 V at every corner, so that the 0.9 V peak of the 1.8 V peak-to-peak test sine clears codes 0 and 1023 with room for the comparator's offset. The specification asks for a 2 V peak-to-peak range, which the converter covers only to 1.88 to 1.93 V peak-to-peak. A 2 V peak-to-peak sine therefore reaches both ends of the code range at every corner, and its SNDR falls to the figures under SNDR against input amplitude.
+These come from the `converter` bench of one `signoff run signoff/urbolt.toml` on the extracted whole core. The full scale must stay above 0.92 V at every corner, so that the 0.9 V peak of the 1.8 V peak-to-peak test sine clears codes 0 and 1023 with room for the comparator's offset. The specification asks for a 2 V peak-to-peak range, which the converter covers only to 1.86 to 1.91 V peak-to-peak. A 2 V peak-to-peak sine therefore reaches both ends of the code range at every corner, and its SNDR falls to the figures under SNDR against input amplitude.
 
 ## Frame timing
 
