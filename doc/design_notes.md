@@ -471,6 +471,13 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 | trim_inserted | 73 to 85 s a corner, two calibrations and searches |
 | trim_range | about 64 s a corner, three searches |
 | `make calibration` | 37 CPU minutes, 19.9 minutes wall with `WORKERS=3` |
+| converter, whole core | 442 s at tt, against 486 s for the last release's tree on the same shared machine |
+| kickback, whole core | 90 s at tt, against 60 s for the blocks with estimated wires |
+| comparator_offset, searches at `reltol=1e-5` | about 97 s a sample at tt on a shared machine, against 71 s at `reltol=1e-4` |
+| `signoff run signoff/sampler.toml` | 72 s CPU (45 s wall), DRC, LVS, extraction and the well-return row at three corners |
+| `signoff run signoff/bias.toml` | 11 s CPU (6 s wall) |
+| `signoff run signoff/core.toml` | 50 s CPU (36 s wall), of which Magic's extraction of the core 2.6 s, KLayout's DRC 12 s and LVS 4 s |
+| `make amplitude` | block runs of 1081 to 1431 CPU s a corner and 668 CPU s for the sweep of ten amplitudes at three corners, on the last release's blocks |
 
 Before the arrays were drawn, the whole of `.ci/run` on a clean clone with every bench above that has a row took 23.5 minutes wall and 135 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took about 18 minutes for its rows and 4 minutes for its three planted faults. With the drawn arrays, drivers and redrawn latch, the whole of `.ci/run` on a clean clone took 14.3 minutes wall on 8 cores, of which `signoff run signoff/urbolt.toml` took 671 s for its rows and 117 s for its three planted faults, and the three configurations of the drawn blocks took under a minute together. With the offset trim and calibration, the whole of `.ci/run` on a clean clone took 30.8 minutes wall and 187 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took 1327 s for its rows and 404 s for its four planted faults. Three `make linearity` runs shared the machine for the first 19 minutes of it, so the figure is high, but the run is close to bound by CPU (187 CPU minutes is 23.4 minutes on 8 cores) and has no margin against the 30-minute budget. The largest shares are the `trim` residual (30 samples of about 42 s), the `model` and `agreement` benches (whose block runs are made twice, once for each) and `power`. A clean-clone run on an idle machine has not been made since.
 
