@@ -413,7 +413,7 @@ Magic extracts the core in 2.6 s, and `signoff run signoff/core.toml` (DRC, LVS 
 | the array alone, top plate to VSS (fF) | 78.1 |
 | planted fault, 40 um of unshielded `comp_clk` beside topp (fF) | 3.71 |
 
-The first run read 0.65 fF from `trim4` to topn, where the plate crossed the comparator. A metal 4 VSS guard under each plate's run across the comparator fixed it. The drawn routes, shields and sampler add about 44 fF to each plate, against the 170 fF a side that the full-scale budget leaves. The row is judged once, at tt, because the extraction's wiring capacitors are the same at every corner, and sign-off refuses a command bench that prints one figure at every corner without reading the corner (`core-coupling-corners` in `signoff/pending`).
+The first run read 0.65 fF from `trim4` to topn, where the plate crossed the comparator. A metal 4 VSS guard under each plate's run across the comparator fixed it. The drawn routes, shields and sampler add about 44 fF to each plate, against the 170 fF a side that the full-scale budget leaves. The bench runs once, with no corner, because the extraction's wiring capacitors are the same at every corner (sign-off refuses a command bench that prints one figure at every corner without reading the corner), and sign-off holds its figure at each of the three corners.
 
 Outside the row's nets, the preamp's outputs couple unequally to the two plates (topp to outn 4.8 fF against topn to outn 2.9 fF, and topp to outp 0.37 fF against topn to outp 1.84 fF). That sits inside the drawn comparator, and its effect is in the kickback row.
 
