@@ -216,23 +216,23 @@ For each held input the `front_end` bench sets the DAC to the state of the last 
 
 ### SNDR against input amplitude
 
-`make amplitude` runs the model at each corner on one set of block runs, with a coherent sine of 1024 frames and 503 cycles at each amplitude and the comparator's seeded noise on. The block runs simulate the drawn comparator, arrays and drivers with the sampler and bias as schematics and estimated wires between blocks. The levels on the left are in dB of the 1.8 V peak-to-peak test sine, and the right panel gives the same runs against amplitude near the full scale, up to the 1.9 and 2 V peak-to-peak sines. The dashed line is an ideal 10-bit converter whose full scale is 2 V peak-to-peak. Up to 1.8 V peak-to-peak the SNDR follows the input level at every corner. At 1.9 V peak-to-peak the codes reach 0 and 1023 at fast_hot only, and at 2 V peak-to-peak at every corner, where the SNDR falls to 33 to 38 dB. The table is written by `make amplitude` from the same runs, and the last column names the corners whose codes reached 0 or 1023.
+`make amplitude` runs the model at each corner on one set of block runs, with a coherent sine of 1024 frames and 503 cycles at each amplitude and the comparator's seeded noise on. The block runs simulate the drawn blocks and the extracted whole core. The levels on the left are in dB of the 1.8 V peak-to-peak test sine, and the right panel gives the same runs against amplitude near the full scale, up to the 1.9 and 2 V peak-to-peak sines. The dashed line is an ideal 10-bit converter whose full scale is 2 V peak-to-peak. Up to 1.8 V peak-to-peak the SNDR follows the input level at every corner. At 1.9 V peak-to-peak the codes reach 0 and 1023 at tt and fast_hot, whose full scale is below 0.95 V, and at 2 V peak-to-peak at every corner, where the SNDR falls to 31 to 36 dB. The table is written by `make amplitude` from the same runs, and the last column names the corners whose codes reached 0 or 1023.
 
 ![SNDR against input amplitude](datasheet_amplitude.png)
 
 <!-- amplitude table begin -->
 | amplitude (V pp) | level (dB of 1.8 V pp) | SNDR at tt (dB) | SNDR at slow_cold (dB) | SNDR at fast_hot (dB) | codes at 0 or 1023 |
 |---|---|---|---|---|---|
-| 0.0018 | -60.0 | 5.9 | 5.9 | 5.5 | none |
-| 0.018 | -40.0 | 21.3 | 21.6 | 20.8 | none |
-| 0.18 | -20.0 | 41.2 | 41.2 | 40.8 | none |
-| 0.569 | -10.0 | 51.0 | 51.0 | 51.1 | none |
-| 0.902 | -6.0 | 54.9 | 55.0 | 54.9 | none |
-| 1.27 | -3.0 | 57.4 | 57.9 | 57.4 | none |
-| 1.6 | -1.0 | 59.3 | 58.6 | 59.0 | none |
-| 1.8 | +0.0 | 59.8 | 59.1 | 59.4 | none |
-| 1.9 | +0.5 | 60.6 | 59.9 | 51.7 | fast_hot |
-| 2 | +0.9 | 35.0 | 38.0 | 32.8 | tt, slow_cold, fast_hot |
+| 0.0018 | -60.0 | 5.5 | 5.9 | 5.5 | none |
+| 0.018 | -40.0 | 21.0 | 21.5 | 20.6 | none |
+| 0.18 | -20.0 | 41.2 | 41.1 | 41.3 | none |
+| 0.569 | -10.0 | 51.3 | 51.3 | 51.3 | none |
+| 0.902 | -6.0 | 54.9 | 55.1 | 55.2 | none |
+| 1.27 | -3.0 | 58.1 | 58.0 | 58.0 | none |
+| 1.6 | -1.0 | 59.9 | 59.1 | 59.1 | none |
+| 1.8 | +0.0 | 60.5 | 60.0 | 59.6 | none |
+| 1.9 | +0.5 | 53.1 | 60.2 | 43.1 | tt, fast_hot |
+| 2 | +0.9 | 33.0 | 35.5 | 31.0 | tt, slow_cold, fast_hot |
 <!-- amplitude table end -->
 
 ### Device curves

@@ -481,6 +481,8 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 
 Before the arrays were drawn, the whole of `.ci/run` on a clean clone with every bench above that has a row took 23.5 minutes wall and 135 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took about 18 minutes for its rows and 4 minutes for its three planted faults. With the drawn arrays, drivers and redrawn latch, the whole of `.ci/run` on a clean clone took 14.3 minutes wall on 8 cores, of which `signoff run signoff/urbolt.toml` took 671 s for its rows and 117 s for its three planted faults, and the three configurations of the drawn blocks took under a minute together. With the offset trim and calibration, the whole of `.ci/run` on a clean clone took 30.8 minutes wall and 187 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took 1327 s for its rows and 404 s for its four planted faults. Three `make linearity` runs shared the machine for the first 19 minutes of it, so the figure is high, but the run is close to bound by CPU (187 CPU minutes is 23.4 minutes on 8 cores) and has no margin against the 30-minute budget. The largest shares are the `trim` residual (30 samples of about 42 s), the `model` and `agreement` benches (whose block runs are made twice, once for each) and `power`. A clean-clone run on an idle machine has not been made since.
 
+With the whole core drawn, a clean-clone `.ci/run` did not pass. The six configurations of the drawn blocks and the core ended in SIGNOFF PASS in about 3 minutes together, and `make test` passed (482 tests), but in `signoff run signoff/urbolt.toml` the `power` bench stopped at its 45-minute limit and its row was not measured, so the run failed. Its rows took 4510 s of wall time, far over the 40-minute budget of the whole of CI, on a machine that it shared with other runs: fourteen transistor sine segments at a lower priority for all but 34 minutes of it, and the amplitude record's block runs for its first 15 minutes. Every other row was met or is on the open list (table in the README). Of its planted faults, `fault-preamp-load` (2.21 V/V at slow_cold) and `fault-logic-swap` were caught, and the run was stopped during the other two. `fault-dac-msb-to-bit8` had been caught in an earlier full run on the same core (model SNDR 12.4 dB at tt). The power bench now has 120 minutes, and `power` alone reads @POWER@ on this tree. Whether `.ci/run` fits 40 minutes on an idle machine with the whole core was not measured. The converter on the core costs about the same CPU as on the blocks with estimated wires and the kickback deck about half as much again (CPU table above), and the searches at `reltol=1e-5` about 37 % more. How much of the longer run comes from these and how much from the shared machine could not be separated.
+
 ## Register bench and flow
 
 The `logic` bench runs the self-checking testbench on the model with its ideal parameters (301 frames: the idle input after reset, full scale, over range, both sides of every bit's transition and 256 random inputs) and the reset test, both in Icarus. The `flow` bench places and routes the register in the stock flow and times the routed database with one Liberty corner loaded at a time. The fast corner is ff_n40C_1v95 rather than ff_100C_1v95, because at 1.95 V the cells are quicker cold (buf_2 at its smallest load 45 ps against 49 ps, dfrtp_1 clock to output 176 ps against 188 ps). Both corners read the flow's own extraction, which has a single nominal RC corner.
