@@ -17,65 +17,64 @@ The datasheet for users of the macro, with its pins, frame timing, electrical ta
      CLK, CAL --> [ SAR register, sky130_fd_sc_hd ] --> DOUT[9:0], DVALID, TRIM[5:0], cal_short
 ```
 
+trim_residual where: {'tt, 3sigma of 30 samples': 0.40148347596609496}
 ## Results
 
-The comparator (preamp with its offset trim, shorting switch, StrongARM and SR latch), the two capacitor arrays and their drivers are drawn by klayout.db scripts in `layout/` and extracted, and every converter bench simulates their extraction. The sampler and the bias are still schematics, joined to the drawn blocks through estimates of the wires between blocks. The figures below come from one `signoff run signoff/urbolt.toml` on this tree, except the columns marked schematic, which come from `signoff sim` of the same bench with the blocks named left as schematics, and the rows that name `make sine`, `make calibration` or `make linearity`. The same run's full table, with min, typ and max, is in the datasheet.
+Every block is drawn by a klayout.db script in `layout/` and extracted: the sampler, the two capacitor arrays and their driver rows, the comparator (preamp with its offset trim, shorting switch, StrongARM and SR latch) and the bias. `layout/sar_analog.py` assembles them into the analog core, and the converter benches simulate one extraction of the whole core with its real wires. The block benches simulate their own block's extraction. The columns tt, slow_cold and fast_hot below come from the clean-clone CI run of `signoff run` on this tree (`signoff/urbolt.toml` and the configurations of the drawn blocks and core), except the power row, whose bench stopped at its time limit in that run and which comes from an earlier full run on the same core, and the rows that name a make target. The column with estimated wires gives the same figure from the last release, where the sampler and the bias were schematics and the wires between blocks were estimates. The same run's full table, with min, typ and max, is in the datasheet.
 
-| figure | limit | tt | slow_cold | fast_hot | source |
-|---|---|---|---|---|---|
-| rising steps of the eight DC codes | at least 7 of 7 | 7 | 7 | 7 | `converter`, extracted |
-| codes from their best-fit line, schematic arrays (LSB) | | 0.41 | 0.43 | 0.71 | `converter`, arrays and drivers as schematics, on the tree before the offset trim |
-| codes from their best-fit line, drawn arrays (LSB) | at most 2 LSB | 0.46 | 0.45 | 0.42 | `converter`, extracted, after calibration (0.82, 0.46 and 0.71 before the trim) |
-| codes with mismatch, worst of 5 samples | at most 2 LSB (project) | 0.66 | | | `converter_mismatch`, extracted, after calibration |
-| gain error, schematic arrays | reported | 4.06 % | 2.90 % | 5.23 % | `converter`, arrays and drivers as schematics, on the tree before the offset trim |
-| gain error, drawn arrays | reported | 4.83 % | 3.59 % | 6.12 % | `converter`, extracted, with the shorting switch |
-| top-plate attenuation, schematic arrays | reported | 0.9673 | 0.9777 | 0.9522 | `front_end`, arrays and drivers as schematics, on the tree before the offset trim |
-| top-plate attenuation, drawn arrays | reported | 0.9599 | 0.9709 | 0.9445 | `front_end`, extracted, with the shorting switch |
-| comparator noise (uV rms) | at most 300 uV rms | 150 | 125 | 188 | `comparator_noise`, schematic `.noise` estimate at trim code 32 (163, 134 and 204 at codes 0 and 63) |
-| comparator delay at 1 mV, schematic | | 0.57 | 0.91 | 0.46 | `comparator_delay --schematic` (ns) |
-| comparator delay at 1 mV, extracted (ns) | at most 4 ns, and 3 ns (project) | 1.06 | 2.36 | 0.81 | `comparator_delay`, extracted |
-| comparator offset sigma, untrimmed | at most 4 mV | 2.30 | | | `comparator_offset`, 30 samples at trim code 32, extracted comparator with the kit's mismatch |
-| kickback at the top plates, schematic | | 51.9 | 23.9 | 66.2 | `kickback --schematic` (uV) |
-| kickback at the top plates, extracted (uV) | at most 500 uV | 34.1 | 17.3 | 51.9 | `kickback`, extracted |
-| power at 1 MS/s | at most 0.55 mW | 0.216 | | | `power`, extracted, register in the kit's cells written by Yosys `write_spice`, after calibration |
-| front-end transfer at balance | at most 0.25 LSB (project) | 0.35 | 0.33 | 0.39 | `front_end`, extracted, schematic sampler |
-| sampler tracking HD3 at 491 kHz | at most -66 dBc (project) | -89.0 | -67.4 | -93.4 | `sampler`, schematic sampler on the extracted arrays |
-| sampler hold feedthrough | at most 0.05 % (project) | 0.00001 | 0.0004 | 0.0015 | `sampler`, schematic sampler on the extracted arrays |
-| sampler injection gain | at most 1.5 % (project) | 0.47 | 0.29 | 0.48 | `sampler`, schematic sampler on the extracted arrays |
-| DAC driver settling time constant (ns) | at most 3.4 ns (project) | 1.79 | 2.71 | 1.37 | `dac_driver`, extracted driver and array |
-| array's worst bit against the bits below it (LSB) | at most 0.25 LSB (project) | 0.050 | 0.041 | 0.061 | `cdac`, extracted array alone |
-| array's top plate to fixed nodes | at most 1.5 % (project) | 0.90 % | 0.74 % | 1.10 % | `cdac`, extracted array alone |
-| preamp gain | at least 2.7 V/V (project) | 3.01 | 2.85 | 2.99 | `preamp`, schematic |
-| preamp tail current | 54 to 66 uA (project) | 57.1 | 55.7 | 58.1 | `preamp`, schematic, at each corner's temperature (the row also runs -40, 27 and 125 C at every corner) |
-| sine SNDR, 128 frames, no device noise, schematic arrays | target 60 dB | 60.28 | 59.27 | 59.33 | `make sine` on the last release's tree (first comparator drawing, schematic arrays) |
-| sine SNDR, 128 frames, no device noise, drawn arrays | target 60 dB | 60.05 | 58.39 | 60.66 | `make sine FRAMES=128 SEGMENT=64`, extracted, after calibration |
-| sine HD3, 128 frames, drawn arrays | | -64.3 | -61.3 | -66.0 | `make sine` (dBc) |
-| sine SNDR, 1024 frames, drawn arrays | target 60 dB | | 59.09 | | `make sine CORNER=slow_cold FRAMES=1024 SEGMENT=128`, extracted (59.06 dB on the last release's tree) |
-| SNDR of the model, schematic arrays | at least 56 dB | 59.80 | 59.25 | 59.02 | `model`, block runs with the arrays and drivers as schematics, on the tree before the offset trim |
-| SNDR of the model, drawn arrays, 1024 frames with comparator noise | at least 56 dB | 59.80 | 59.10 | 59.35 | `model`, parameters from block runs on the extracted blocks |
-| ENOB of the model | | 9.64 | 9.53 | 9.57 | `model` |
-| model against transistor codes at the eight inputs | at most 1 LSB | 0 | 0 | 0 | `agreement`, extracted |
-| DNL, worst of nominal and 5 mismatch samples | reported | -0.11 / +0.05 | | | `make linearity`, model on a slow ramp |
-| INL, best fit, worst of the same runs | reported | 0.36 | | | `make linearity` |
-| register bench failures, unknown outputs after reset | 0 | 0, 0 | | | `logic`, RTL in Icarus around the model |
-| register routing violations, derate | 0, at least 5 % | 0, 5 % | | | `flow`, stock OpenROAD flow on sky130hd |
-| register setup / hold slack, slow corner (ns) | at least 0 | 1.41 / 0.88 | | | `flow`, ss_n40C_1v60, routed |
-| register setup / hold slack, fast corner (ns) | at least 0 | 3.74 / 0.096 | | | `flow`, ff_n40C_1v95, routed |
-| trim step per code (mV) | reported | 0.411 | 0.348 | 0.518 | `trim_range`, extracted |
-| trim range each way, up / down (mV) | at least 10 (project) | 12.8 / 13.1 | 10.8 / 11.1 | 16.0 / 16.6 | `trim_range`, extracted |
-| residual offset with 3 mV inserted, + / - (mV) | within 0.5 (project) | -0.01 / 0.28 | 0.24 / 0.26 | 0.38 / 0.22 | `trim_inserted`, extracted, seeded noise |
-| residual offset over 30 mismatch samples, 3 sigma (mV) | within 0.5 (project) | -0.39 / +0.47 | | | `trim`, extracted, seeded noise |
-| residual offset over 200 model draws, 3 sigma (mV) | | -0.39 / +0.40 | -0.39 / +0.32 | -0.50 / +0.46 | `make calibration`, model on block runs of the extracted blocks |
-| shorting switch on-resistance, worst of -40, 27, 125 C (kohm) | at most 5 (project) | 0.81 | 4.04 | 0.47 | `short_switch`, schematic |
-| shorting switch leakage, worst of -40, 27, 125 C (nA) | at most 0.5 (project) | 0.047 | 0.27 | 0.029 | `short_switch`, schematic |
+| figure | limit | tt | slow_cold | fast_hot | estimated wires, tt / slow_cold / fast_hot | source |
+|---|---|---|---|---|---|---|
+| rising steps of the eight DC codes | at least 7 of 7 | 7 | 7 | 7 | 7 / 7 / 7 | `converter`, whole core |
+| codes from their best-fit line (LSB) | at most 2 LSB | 0.46 | 0.58 | 0.61 | 0.46 / 0.45 / 0.42 | `converter`, whole core, after calibration |
+| codes with mismatch, worst of 5 samples (LSB) | at most 2 LSB (project) | 0.46 | | | 0.66 | `converter_mismatch`, whole core, after calibration |
+| gain error | reported | 6.07 % | 4.62 % | 7.43 % | 4.83 / 3.59 / 6.12 % | `converter`, whole core |
+| differential full scale (V) | at least 0.92 (project budget) | 0.943 | 0.956 | 0.931 | 0.954 / 0.965 / 0.942 | `converter` (`full_scale_v`), whole core |
+| top-plate attenuation | reported | 0.9471 | 0.9601 | 0.9294 | 0.9599 / 0.9709 / 0.9445 | `front_end`, whole core |
+| comparator noise (uV rms) | at most 300 uV rms | 150 | 125 | 188 | 150 / 125 / 188 | `comparator_noise`, schematic `.noise` estimate at trim code 32 |
+| comparator delay at 1 mV (ns) | at most 4 ns, and 3 ns (project) | 1.06 | 2.38 | 0.81 | 1.06 / 2.36 / 0.81 | `comparator_delay`, extracted comparator |
+| comparator offset sigma, untrimmed (mV) | at most 4 mV | 2.48 | | | 2.30 | `comparator_offset`, 30 samples at trim code 32, extracted comparator with the kit's mismatch |
+| kickback at the top plates (uV) | at most 500 uV | 32.4 | 15.2 | 45.0 | 34.1 / 17.3 / 51.9 | `kickback`, whole core |
+| power at 1 MS/s (mW) | at most 0.55 mW | 0.217 | | | 0.216 | `power`, whole core, register in the kit's cells written by Yosys `write_spice`, after calibration, from an earlier full run on the same core (its CI run stopped at the time limit) |
+| front-end transfer at balance (LSB) | at most 0.25 LSB (project) | 0.20 | 0.25 | 0.33 | 0.35 / 0.33 / 0.39 | `front_end`, whole core |
+| sampler tracking HD3 at 491 kHz (dBc) | at most -66 dBc (project) | -89.1 | -67.3 | -93.4 | -89.0 / -67.4 / -93.4 | `sampler`, extracted sampler on the extracted arrays |
+| sampler hold feedthrough (%) | at most 0.05 % (project) | 0.0010 | 0.0064 | 0.0029 | 0.00001 / 0.0004 / 0.0015 | `sampler`, extracted sampler |
+| sampler injection gain (%) | at most 1.5 % (project) | 0.21 | 0.14 | 0.10 | 0.47 / 0.29 / 0.48 | `sampler`, extracted sampler |
+| sampler wells' lead over the gates (ns) | at least 0 (project) | 1.24 | 1.78 | 0.97 | | `sampler_wells` in `signoff/sampler.toml`, extracted sampler |
+| bias tail over IBIAS at 0.2 V, -40 to 125 C | 2.7 to 3.3 (project) | 2.814 to 2.832 | 2.811 to 2.829 | 2.818 to 2.835 | | `bias` in `signoff/bias.toml`, extracted bias |
+| worst coupling difference to the top plates (fF) | at most 0.5 fF (project) | 0.074 | | | | `core_coupling` in `signoff/core.toml`, extracted core |
+| DAC driver settling time constant (ns) | at most 3.4 ns (project) | 1.79 | 2.71 | 1.37 | 1.79 / 2.71 / 1.37 | `dac_driver`, extracted driver and array |
+| array's worst bit against the bits below it (LSB) | at most 0.25 LSB (project) | 0.050 | 0.041 | 0.061 | | `cdac`, extracted array alone |
+| array's top plate to fixed nodes | at most 1.5 % (project) | 0.90 % | 0.74 % | 1.10 % | | `cdac`, extracted array alone |
+| preamp gain | at least 2.7 V/V (project) | 3.01 | 2.85 | 2.99 | 3.01 / 2.85 / 2.99 | `preamp`, schematic preamp on the extracted bias |
+| preamp tail current (uA) | 54 to 66 uA (project) | 57.1 | 55.7 | 58.1 | 57.1 / 55.7 / 58.1 | `preamp`, at each corner's temperature (the row also runs -40, 27 and 125 C at every corner) |
+| sine SNDR, 128 frames, no device noise (dB) | target 60 dB | not finished | not finished | not finished | 60.05 / 58.39 / 60.66 | `make sine FRAMES=128 SEGMENT=64`, after calibration; the whole core's runs did not finish (design notes) |
+| sine HD3, 128 frames (dBc) | | | | | -64.3 / -61.3 / -66.0 | `make sine` |
+| sine SNDR, 1024 frames (dB) | target 60 dB | | not run | | 59.09 at slow_cold | `make sine CORNER=slow_cold FRAMES=1024 SEGMENT=128`, not run on the whole core (design notes) |
+| SNDR of the model, 1024 frames with comparator noise (dB) | at least 56 dB | 60.48 | 60.04 | 59.63 | 59.80 / 59.10 / 59.35 | `model`, parameters from block runs on the extracted blocks and core |
+| SNDR of the model at a 2.0 V pp input (dB) | reported | 32.96 | 35.51 | 30.98 | 34.98 / 37.96 / 32.78 | `make amplitude`, model; the input clips beyond the full scale |
+| model against transistor codes at the eight inputs | at most 1 LSB | 0 | 0 | 0 | 0 / 0 / 0 | `agreement`, whole core |
+| DNL, worst of nominal and 5 mismatch samples | reported | -0.11 / +0.05 | | | | `make linearity`, model on a slow ramp, last release |
+| INL, best fit, worst of the same runs | reported | 0.36 | | | | `make linearity`, last release |
+| register bench failures, unknown outputs after reset | 0 | 0, 0 | | | | `logic`, RTL in Icarus around the model |
+| register routing violations, derate | 0, at least 5 % | 0, 5 % | | | | `flow`, stock OpenROAD flow on sky130hd |
+| register setup / hold slack, slow corner (ns) | at least 0 | 1.41 / 0.88 | | | | `flow`, ss_n40C_1v60, routed |
+| register setup / hold slack, fast corner (ns) | at least 0 | 3.74 / 0.096 | | | | `flow`, ff_n40C_1v95, routed |
+| trim range each way, up / down (mV) | at least 10 (project) | 12.8 / 13.2 | 10.9 / 11.2 | 16.1 / 16.6 | 12.8 / 13.1, 10.8 / 11.1, 16.0 / 16.6 | `trim_range`, extracted comparator, sampler and bias |
+| residual offset with 3 mV inserted, + / - (mV) | within 0.5 (project) | -0.07 / -0.15 | -0.15 / -0.05 | -0.22 / 0.13 | | `trim_inserted`, extracted blocks, seeded noise |
+| residual offset over 30 mismatch samples, 3 sigma (mV) | within 0.5 (project) | -0.34 / +0.40 | | | -0.39 / +0.47 | `trim`, extracted blocks, seeded noise |
+| residual offset over 200 model draws, 3 sigma (mV) | | -0.39 / +0.40 | -0.39 / +0.32 | -0.50 / +0.46 | | `make calibration` on the last release's blocks |
+| shorting switch on-resistance, worst of -40, 27, 125 C (kohm) | at most 5 (project) | 0.81 | 4.04 | 0.47 | | `short_switch`, schematic switch |
+| shorting switch leakage, worst of -40, 27, 125 C (nA) | at most 0.5 (project) | 0.047 | 0.267 | 0.029 | | `short_switch`, schematic switch |
 
-The front-end transfer misses its 0.25 LSB target at every corner and is recorded as out of reach after three attempts, and the transistor sine misses its 60 dB target at slow_cold, both from the sampling switches' charge at the hold. The attempts, the sine runs, the linearity record, the crossing table and the schematic against extracted figures are in `doc/design_notes.md`, and open items are listed in `signoff/pending`. The review findings and the runs that cover them are in `doc/design_review.rst`.
+The front-end transfer misses its 0.25 LSB target at fast_hot and is recorded as out of reach after three attempts, from the sampling switches' charge at the hold. The attempts, the sine runs, the linearity record, the crossing table and the schematic against extracted figures are in `doc/design_notes.md`, and open items are listed in `signoff/pending`. The review findings and the runs that cover them are in `doc/design_review.rst`.
 
-The drawn comparator, with its offset trim and shorting switch, is 59.95 by 54.13 um, the array 115.6 by 123.6 um and the driver row 113.2 by 18.0 um. Each passes the kit's KLayout and Magic DRC and matches its schematic in LVS (`signoff run` on `signoff/comparator.toml`, `signoff/cdac.toml` and `signoff/dac_driver.toml`).
+sign-off marks a row "met on the schematic" when any cell its bench holds is simulated from its netlist. On the whole core that is left for the rows whose benches hold the comparator's noise estimate, which the specification takes from the schematic `.noise` (noise, the model's SNDR and its agreement, and the trim rows, whose seeded noise is sized from it), the power bench, which holds the register as the kit's standard cells, and the shorting switch's own bench.
+
+The core is 339.4 by 153.6 um. The drawn comparator is 59.95 by 54.13 um, the array 115.6 by 123.6 um, the driver row 113.2 by 18.0 um, the sampler 57.3 by 38.9 um and the bias 25.0 by 17.0 um. Each passes the kit's KLayout and Magic DRC and matches its schematic in LVS (`signoff run` on `signoff/core.toml`, `comparator.toml`, `cdac.toml`, `dac_driver.toml`, `sampler.toml` and `bias.toml`).
+
+![drawn analog core](doc/sar_analog.png)
 
 ![drawn comparator](doc/sar_comparator.png)
-
-![drawn capacitor array](doc/sar_cdac.png)
 
 ## Interface
 

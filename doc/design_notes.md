@@ -438,6 +438,10 @@ The converter benches were run on the whole core's extraction in one `signoff ru
 
 The drawn plates, shields and sampler add about 44 fF to fixed nodes on each plate, against the estimate's 10 fF, so the attenuation falls by about 1.3 % and the gain error rises by about as much. The full scale at fast_hot is 0.931 V, above the 0.92 V floor by 1.2 %. The smaller injection gain of the drawn sampler straightens the held transfer, which shows in the front-end row and the model's SNDR. The preamp bench no longer prints the saturation voltage of the bias's output device, because the drawn bias's devices carry extraction names, and its tail current row still holds (56.1 to 57.9 uA at tt over -40 to 125 C).
 
+### Transistor sine on the whole core
+
+`make sine` at 128 frames on the whole core was started at the three corners as two segments of 64 frames each, and the 1024-frame record at slow_cold as eight segments of 128. The machine was shared with the sign-off runs and the two had a lower priority for most of the time. The 64-frame segments had taken about 35 CPU minutes each and were still running when the work was stopped, so there is no transistor sine on the whole core yet, and the 1024-frame record was stopped after about 5 CPU minutes a segment to leave the machine to the CI run. The sine figures in the README and the datasheet's spectrum are those of the blocks with estimated wires, and say so. The model's SNDR on the whole core (60.48, 60.06 and 59.63 dB) and its agreement with the transistor codes at the eight inputs (0 LSB) are the figures on the whole core that stand in for it.
+
 ## CPU time per bench
 
 User plus system seconds of one `signoff sim` at tt on this machine, with other runs sharing it, which can double a figure.
@@ -481,7 +485,7 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 
 Before the arrays were drawn, the whole of `.ci/run` on a clean clone with every bench above that has a row took 23.5 minutes wall and 135 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took about 18 minutes for its rows and 4 minutes for its three planted faults. With the drawn arrays, drivers and redrawn latch, the whole of `.ci/run` on a clean clone took 14.3 minutes wall on 8 cores, of which `signoff run signoff/urbolt.toml` took 671 s for its rows and 117 s for its three planted faults, and the three configurations of the drawn blocks took under a minute together. With the offset trim and calibration, the whole of `.ci/run` on a clean clone took 30.8 minutes wall and 187 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took 1327 s for its rows and 404 s for its four planted faults. Three `make linearity` runs shared the machine for the first 19 minutes of it, so the figure is high, but the run is close to bound by CPU (187 CPU minutes is 23.4 minutes on 8 cores) and has no margin against the 30-minute budget. The largest shares are the `trim` residual (30 samples of about 42 s), the `model` and `agreement` benches (whose block runs are made twice, once for each) and `power`. A clean-clone run on an idle machine has not been made since.
 
-With the whole core drawn, a clean-clone `.ci/run` did not pass. The six configurations of the drawn blocks and the core ended in SIGNOFF PASS in about 3 minutes together, and `make test` passed (482 tests), but in `signoff run signoff/urbolt.toml` the `power` bench stopped at its 45-minute limit and its row was not measured, so the run failed. Its rows took 4510 s of wall time, far over the 40-minute budget of the whole of CI, on a machine that it shared with other runs: fourteen transistor sine segments at a lower priority for all but 34 minutes of it, and the amplitude record's block runs for its first 15 minutes. Every other row was met or is on the open list (table in the README). Of its planted faults, `fault-preamp-load` (2.21 V/V at slow_cold) and `fault-logic-swap` were caught, and the run was stopped during the other two. `fault-dac-msb-to-bit8` had been caught in an earlier full run on the same core (model SNDR 12.4 dB at tt). The power bench now has 120 minutes, and `power` alone reads @POWER@ on this tree. Whether `.ci/run` fits 40 minutes on an idle machine with the whole core was not measured. The converter on the core costs about the same CPU as on the blocks with estimated wires and the kickback deck about half as much again (CPU table above), and the searches at `reltol=1e-5` about 37 % more. How much of the longer run comes from these and how much from the shared machine could not be separated.
+With the whole core drawn, a clean-clone `.ci/run` did not pass. The six configurations of the drawn blocks and the core ended in SIGNOFF PASS in about 3 minutes together, and `make test` passed (482 tests), but in `signoff run signoff/urbolt.toml` the `power` bench stopped at its 45-minute limit and its row was not measured, so the run failed. Its rows took 4510 s of wall time, far over the 40-minute budget of the whole of CI, on a machine that it shared with other runs: fourteen transistor sine segments at a lower priority for all but 34 minutes of it, and the amplitude record's block runs for its first 15 minutes. Every other row was met or is on the open list (table in the README). Of its planted faults, `fault-preamp-load` (2.21 V/V at slow_cold) and `fault-logic-swap` were caught, and the run was stopped during the other two. `fault-dac-msb-to-bit8` had been caught in an earlier full run on the same core (model SNDR 12.4 dB at tt). The power bench now has 120 minutes. An earlier full run on the same core read 0.2175 mW for it, and a run of `power` alone on this tree was still going when the work stopped. Whether `.ci/run` fits 40 minutes on an idle machine with the whole core was not measured. The converter on the core costs about the same CPU as on the blocks with estimated wires and the kickback deck about half as much again (CPU table above), and the searches at `reltol=1e-5` about 37 % more. How much of the longer run comes from these and how much from the shared machine could not be separated.
 
 ## Register bench and flow
 
