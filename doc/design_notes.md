@@ -440,7 +440,15 @@ The drawn plates, shields and sampler add about 44 fF to fixed nodes on each pla
 
 ### Transistor sine on the whole core
 
-`make sine` at 128 frames on the whole core was started at the three corners as two segments of 64 frames each, and the 1024-frame record at slow_cold as eight segments of 128. The machine was shared with the sign-off runs and the two had a lower priority for most of the time. The 64-frame segments had taken about 35 CPU minutes each and were still running when the work was stopped, so there is no transistor sine on the whole core yet, and the 1024-frame record was stopped after about 5 CPU minutes a segment to leave the machine to the CI run. The sine figures in the README and the datasheet's spectrum are those of the blocks with estimated wires, and say so. The model's SNDR on the whole core (60.48, 60.06 and 59.63 dB) and its agreement with the transistor codes at the eight inputs (0 LSB) are the figures on the whole core that stand in for it.
+`make sine FRAMES=128 SEGMENT=64` on the whole core, after calibration, with no device noise (segments run through `signoff sim sine/urbolt.toml` as the target does, about 95 CPU minutes a corner on a shared machine):
+
+| corner | SNDR (dB) | SFDR (dB) | THD (dB) | HD3 (dBc) | ENOB | lowest / highest code |
+|---|---|---|---|---|---|---|
+| tt | 60.12 | 66.63 | -65.40 | -66.63 | 9.70 | 24 / 1000 |
+| slow_cold | 59.29 | 63.03 | -62.40 | -63.03 | 9.56 | 30 / 993 |
+| fast_hot | 60.99 | 68.45 | -67.55 | -68.45 | 9.84 | 17 / 1006 |
+
+On the blocks with estimated wires the same record read 60.05, 58.39 and 60.66 dB. The smaller injection gain of the drawn sampler lowers HD3 at every corner, and no code reaches 0 or 1023. The 60 dB target is still missed at slow_cold, by 0.7 dB. The 1024-frame record at slow_cold was started as eight segments of 128 frames and stopped after about 5 CPU minutes a segment to leave the machine to the CI run, so it has not been run on the whole core. The datasheet's spectrum stays the one on the blocks with estimated wires and says so.
 
 ## CPU time per bench
 
@@ -485,7 +493,7 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 
 Before the arrays were drawn, the whole of `.ci/run` on a clean clone with every bench above that has a row took 23.5 minutes wall and 135 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took about 18 minutes for its rows and 4 minutes for its three planted faults. With the drawn arrays, drivers and redrawn latch, the whole of `.ci/run` on a clean clone took 14.3 minutes wall on 8 cores, of which `signoff run signoff/urbolt.toml` took 671 s for its rows and 117 s for its three planted faults, and the three configurations of the drawn blocks took under a minute together. With the offset trim and calibration, the whole of `.ci/run` on a clean clone took 30.8 minutes wall and 187 CPU minutes on 8 cores, of which `signoff run signoff/urbolt.toml` took 1327 s for its rows and 404 s for its four planted faults. Three `make linearity` runs shared the machine for the first 19 minutes of it, so the figure is high, but the run is close to bound by CPU (187 CPU minutes is 23.4 minutes on 8 cores) and has no margin against the 30-minute budget. The largest shares are the `trim` residual (30 samples of about 42 s), the `model` and `agreement` benches (whose block runs are made twice, once for each) and `power`. A clean-clone run on an idle machine has not been made since.
 
-With the whole core drawn, a clean-clone `.ci/run` did not pass. The six configurations of the drawn blocks and the core ended in SIGNOFF PASS in about 3 minutes together, and `make test` passed (482 tests), but in `signoff run signoff/urbolt.toml` the `power` bench stopped at its 45-minute limit and its row was not measured, so the run failed. Its rows took 4510 s of wall time, far over the 40-minute budget of the whole of CI, on a machine that it shared with other runs: fourteen transistor sine segments at a lower priority for all but 34 minutes of it, and the amplitude record's block runs for its first 15 minutes. Every other row was met or is on the open list (table in the README). Of its planted faults, `fault-preamp-load` (2.21 V/V at slow_cold) and `fault-logic-swap` were caught, and the run was stopped during the other two. `fault-dac-msb-to-bit8` had been caught in an earlier full run on the same core (model SNDR 12.4 dB at tt). The power bench now has 120 minutes. An earlier full run on the same core read 0.2175 mW for it, and a run of `power` alone on this tree was still going when the work stopped. Whether `.ci/run` fits 40 minutes on an idle machine with the whole core was not measured. The converter on the core costs about the same CPU as on the blocks with estimated wires and the kickback deck about half as much again (CPU table above), and the searches at `reltol=1e-5` about 37 % more. How much of the longer run comes from these and how much from the shared machine could not be separated.
+With the whole core drawn, a clean-clone `.ci/run` did not pass. The six configurations of the drawn blocks and the core ended in SIGNOFF PASS in about 3 minutes together, and `make test` passed (482 tests), but in `signoff run signoff/urbolt.toml` the `power` bench stopped at its 45-minute limit and its row was not measured, so the run failed. Its rows took 4510 s of wall time, far over the 40-minute budget of the whole of CI, on a machine that it shared with other runs: fourteen transistor sine segments at a lower priority for all but 34 minutes of it, and the amplitude record's block runs for its first 15 minutes. Every other row was met or is on the open list (table in the README). Of its planted faults, `fault-preamp-load` (2.21 V/V at slow_cold) and `fault-logic-swap` were caught, and the run was stopped during the other two. `fault-dac-msb-to-bit8` had been caught in an earlier full run on the same core (model SNDR 12.4 dB at tt). The power bench now has 120 minutes. `power` alone on this tree reads 0.2175 mW and took 29 CPU minutes and 31 minutes of wall time (`signoff sim signoff/urbolt.toml power --corner tt`). Whether `.ci/run` fits 40 minutes on an idle machine with the whole core was not measured. The converter on the core costs about the same CPU as on the blocks with estimated wires and the kickback deck about half as much again (CPU table above), and the searches at `reltol=1e-5` about 37 % more. How much of the longer run comes from these and how much from the shared machine could not be separated.
 
 ## Register bench and flow
 
