@@ -369,7 +369,7 @@ The trim benches (`trim`, `trim_inserted`, `trim_range`) keep their own assembly
 
 The sampler is 57.3 by 38.9 um. Each side holds its nfet switch in a p-well isolated by deep n-well with its VDD ring, its pfet switch in an n-well of its own, the dummies in wells at the rails and the well-follow and well-return devices beside them. The two sides are mirror images about the block's centre, where the phase drivers sit and feed both sides through gate lines of equal length. The parasitic-diode instances left `sar_sampler` for `sar_sampler_wells` (`cells/sar_sampler_wells.sp`), because Magic makes no device for a well junction and LVS could never match them. With the whole core drawn, no deck places that subcircuit. It stays as the record of the junctions for a schematic run of the sampler, whose parent connects it as `xwells xsampler.nwp xsampler.nwn vdd vss sar_sampler_wells`.
 
-In the diodes' place the extraction carries each switched n-well as area capacitance to the substrate, 13.9 fF to VSS from 102 um^2 at 120 aF/um^2, plus about 12 fF of wiring to the input, the top plate, the p-well and VDD. That is 25.9 fF in all, against about 5 to 9 fF of junction in the schematic's diode. The deep n-well and its ring add 58.8 fF between VDD and VSS. Nothing is extracted between the isolated p-well and its deep n-well (about 26 fF by area), which the schematic leaves out as well (sampler-pwell-diode in `signoff/pending`). The wells return more slowly on the extraction, within 5 % of their rail 0.29 to 0.41 ns after the edge for the p-well and 0.52 to 0.92 ns for the n-well, against 0.18 to 0.27 and 0.37 to 0.64 ns on the schematic with its diodes. The extracted gate lines slow the gate edges by more than that, so the lead of the wells over the gates grows.
+Magic makes no device for a well junction. Its extraction of the drawn sampler (`signoff run signoff/sampler.toml`, netlist read in the run folder) holds each switched n-well as area capacitance to the substrate, 13.9 fF to VSS for 102 um^2 of n-well, and about 12 fF of wiring to the input, the top plate, the p-well and VDD, 25.9 fF in all. The kit diode that `sar_sampler_wells` places for the same well is about 5 to 9 fF over the input range, estimated from its area and perimeter and not simulated alone. The deep n-well and its ring add 58.8 fF between VDD and VSS in the same extraction. Nothing is extracted between the isolated p-well and its deep n-well, about 26 fF estimated from the drawn area, and the schematic leaves that junction out too (sampler-pwell-diode among the open items). In the `sampler_wells` bench the wells come within 5 % of their rail 0.29 to 0.41 ns after the edge for the p-well and 0.52 to 0.92 ns for the n-well on the extraction, against 0.18 to 0.27 and 0.37 to 0.64 ns on the schematic with `sar_sampler_wells` placed (a scratch configuration run with `--schematic`, three corners). The extracted gate lines slow the gate edges by more than that, so the lead of the wells over the gates grows.
 
 The well-return row (`sampler_wells`, in `signoff/sampler.toml`) reads the shortest time from a well coming within 5 % of its rail to its own switch's gate crossing threshold, over both sides and held inputs of 0.4, 0.9 and 1.4 V. The thresholds come from replica devices in the deck with their bodies at the rails. A first form of the row, the well's distance from its rail at the gate's crossing, failed even on the schematic (5 to 6 % at tt), because the pfet's gate edge kicks its n-well about 0.19 V above VDD for a few hundred picoseconds. The nfet at 1.4 V, and at 0.9 V at slow_cold, is left out, because with its body at VSS it is already off and the well's return itself opens it.
 
