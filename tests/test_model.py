@@ -204,6 +204,20 @@ def test_held_curve_without_its_holds_fails(tmp_path):
         model.held_curve(tmp_path, {"p": [0.001] * 10, "n": [0.001] * 10}, 1.0, 1.8, holds=2)
 
 
+def test_residual_table_keeps_a_slope_far_from_one():
+    vid = np.linspace(-0.9, 0.9, 19)
+    slope, intercept, residual = model.residual_table(np.column_stack([vid, 0.68 * vid + 1e-3]))
+    assert slope == pytest.approx(0.68, rel=1e-9)
+    assert residual[:, 1] == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("slope", [-1.0, 2.0, 0.5])
+def test_residual_table_with_sign_swapped_or_doubled_fails(slope):
+    vid = np.linspace(-0.9, 0.9, 19)
+    with pytest.raises(RunError, match="not between"):
+        model.residual_table(np.column_stack([vid, slope * vid]))
+
+
 def test_residual_table_with_inputs_out_of_order_fails():
     curve = np.array([[0.1, 0.1, 0], [-0.1, -0.1, 0], [0.2, 0.2, 0]])
     with pytest.raises(RunError, match="do not rise"):
@@ -640,3 +654,122 @@ def test_amplitude_command_with_a_corner_twice_leaves_no_table(tmp_path):
     table.write_text("stale\n")
     assert model.main(["amplitude", "--table", str(table), "--frames", "128", *map(str, folders)]) == 1
     assert not table.exists()
+
+
+# block runs shared between the commands of one sign-off run
+
+def fake_ngspice(calls):
+    def run(folder, deck):
+        calls.append(Path(folder))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "run.log").write_text(f"figure = {len(calls)}\n")
+        (Path(folder) / "wave.txt").write_text("1 2\n")
+        (Path(folder) / "cpu_seconds").write_text("3.0\n")
+        return f"figure = {len(calls)}\n"
+    return run
+
+
+def test_shared_run_runs_a_deck_once_for_two_commands(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(model, "run_ngspice", fake_ngspice(calls))
+    first = model.shared_run(tmp_path / "store", "k1", tmp_path / "model" / "front_end", "deck")
+    second = model.shared_run(tmp_path / "store", "k1", tmp_path / "agreement" / "front_end", "deck")
+    assert calls == [tmp_path / "model" / "front_end"]
+    assert first == second == "figure = 1\n"
+    copied = tmp_path / "agreement" / "front_end"
+    assert (copied / "wave.txt").read_text() == "1 2\n"
+    assert not (copied / "cpu_seconds").exists()
+    summary = model.cpu_summary(tmp_path / "agreement")
+    assert "none" in summary and "taken from" in summary and summary.endswith("front_end")
+    assert "front_end 3.0" in model.cpu_summary(tmp_path / "model")
+
+
+def test_shared_run_with_another_key_runs_again(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(model, "run_ngspice", fake_ngspice(calls))
+    model.shared_run(tmp_path / "store", "k1", tmp_path / "a", "deck")
+    model.shared_run(tmp_path / "store", "k2", tmp_path / "b", "deck")
+    assert calls == [tmp_path / "a", tmp_path / "b"]
+
+
+def test_shared_run_after_a_failed_run_runs_itself(tmp_path, monkeypatch):
+    calls = []
+
+    def failing(folder, deck):
+        calls.append(folder)
+        raise RunError("ngspice exited with 1")
+    monkeypatch.setattr(model, "run_ngspice", failing)
+    for name in ("a", "b"):
+        with pytest.raises(RunError):
+            model.shared_run(tmp_path / "store", "k1", tmp_path / name, "deck")
+    assert len(calls) == 2
+
+
+def test_run_key_follows_the_header_and_netlist_but_not_the_bench_name(tmp_path):
+    header, netlist = tmp_path / "h", tmp_path / "n"
+    header.write_text(".temp 27\n")
+    netlist.write_text("* The cells of bench model\n.subckt a x\n.ends\n")
+    key = model.run_key("deck", header, netlist)
+    netlist.write_text("* The cells of bench agreement\n.subckt a x\n.ends\n")
+    assert model.run_key("deck", header, netlist) == key
+    netlist.write_text("* The cells of bench agreement\n.subckt a x y\n.ends\n")
+    assert model.run_key("deck", header, netlist) != key
+    header.write_text(".temp 125\n")
+    assert model.run_key("deck", header, netlist) != key
+    assert model.run_key("deck2", header, netlist) != model.run_key("deck", header, netlist)
+
+
+def test_shared_run_asked_twice_at_once_runs_once(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    calls = []
+    plain = fake_ngspice(calls)
+
+    def slow(folder, deck):
+        time.sleep(0.3)
+        return plain(folder, deck)
+    monkeypatch.setattr(model, "run_ngspice", slow)
+    threads = [threading.Thread(target=model.shared_run, args=(tmp_path / "store", "k1", tmp_path / name, "deck"))
+               for name in ("a", "b")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(calls) == 1
+    assert (tmp_path / "a" / "run.log").read_text() == (tmp_path / "b" / "run.log").read_text()
+
+
+class RecordingCorner:
+    """A corner whose runs return a printed offset and record what was asked."""
+
+    def __init__(self, offset_mv="0.125", fail=()):
+        self.calls, self.offset_mv, self.fail = [], offset_mv, fail
+
+    def run(self, deck, folder, params=None, nominal=False):
+        self.calls.append((folder, dict(params or {})))
+        if folder in self.fail:
+            raise RunError(f"{folder}: ngspice exited with 1")
+        return f"offset_mv = {self.offset_mv}\n" if "offset" in folder else "done\n"
+
+
+def test_block_runs_centre_the_delay_sweep_on_the_offset():
+    corner = RecordingCorner("-0.250")
+    logs = model.block_runs(corner, workers=2)
+    assert logs["delay_sweep"] == pytest.approx(-0.25e-3)
+    delays = [(folder, params) for folder, params in corner.calls if folder.startswith("comparator_delay")]
+    assert sorted(folder for folder, _ in delays) == sorted(f"comparator_delay_{od:g}mv" for od in model.OVERDRIVES_MV)
+    assert all(float(params["centre"]) == pytest.approx(-0.25e-3) for _, params in delays)
+    assert "converter" not in logs and "converter" in model.block_runs(RecordingCorner(), with_converter=True)
+
+
+def test_block_runs_without_an_offset_run_no_delays_and_fail():
+    corner = RecordingCorner(fail=("comparator_offset",))
+    with pytest.raises(RunError, match="no offset to centre on"):
+        model.block_runs(corner, workers=2)
+    assert not any(folder.startswith("comparator_delay") for folder, _ in corner.calls)
+
+
+def test_block_runs_name_every_failed_run():
+    with pytest.raises(RunError, match="front_end.*sampler|sampler.*front_end"):
+        model.block_runs(RecordingCorner(fail=("front_end", "sampler")), workers=3)

@@ -2,10 +2,13 @@
 
 import argparse
 import csv
+import fcntl
+import hashlib
 import importlib.util
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,7 +23,7 @@ from urbolt.waves import crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 10
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 4
 
 SINE_FRAMES = 1024
 SINE_CYCLES = 503
@@ -136,6 +139,46 @@ def run_ngspice(folder, deck):
     failures = [line for line in text.splitlines() if FAILURE.search(line)]
     if failures:
         raise RunError(f"{folder}: {failures[0].strip()}")
+    return text
+
+
+def run_key(deck, header, netlist):
+    """What a block run depends on: the deck as prepared, the header's text, and the
+    netlist's subcircuits without its comment lines, which name the bench."""
+    digest = hashlib.sha256()
+    digest.update(deck.encode())
+    digest.update(Path(header).read_bytes())
+    for line in Path(netlist).read_text().splitlines():
+        if not line.lstrip().startswith("*"):
+            digest.update(line.encode() + b"\n")
+    return digest.hexdigest()[:24]
+
+
+def shared_run(store, key, folder, deck):
+    """Run a deck once for every command of one sign-off run that asks for it.
+
+    The model and the agreement take the same block runs at a corner. The first to ask
+    runs the deck in its own folder and leaves the folder's name in `store` under the
+    run's key; one that asks later, or while it runs, waits on the key's lock and gets a
+    copy of that folder, with `shared_from` naming it. A run that failed leaves no name,
+    so the next one runs the deck itself and meets the same failure.
+    """
+    folder = Path(folder)
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = store / f"{key}.done"
+        source = Path(record.read_text().strip()) if record.is_file() else None
+        if source is None or not (source / "run.log").is_file():
+            text = run_ngspice(folder, deck)
+            record.write_text(f"{folder.resolve()}\n")
+            return text
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(source, folder, ignore=shutil.ignore_patterns("cpu_seconds", "shared_from"))
+    (folder / "shared_from").write_text(f"{source}\n")
+    text = (folder / "run.log").read_text(errors="replace")
     return text
 
 
@@ -401,8 +444,11 @@ def residual_table(curve):
     if np.any(np.diff(vid) <= 0):
         raise RunError("the residual curve's inputs do not rise")
     slope, intercept = np.polyfit(vid, seen, 1)
-    if not 0.9 < slope < 1.1:
-        raise RunError(f"held transfer slope {slope:.4f} is not near one")
+    # A converter with a misplaced bit holds a slope far from one (0.68 with the MSB
+    # on bit 8's driver at slow_cold), and the model must still convert with it; only
+    # a swapped sign or a factor of two means the curve was read wrongly.
+    if not 0.55 < slope < 1.5:
+        raise RunError(f"held transfer slope {slope:.4f} is not between 0.55 and 1.5, as a read of the right sign and scale gives")
     departure = seen - (slope * vid + intercept)
     return slope, intercept, np.column_stack([vid, departure])
 
@@ -427,6 +473,9 @@ class Corner:
         seed = environ.get("SIGNOFF_SEED", "").strip()
         self.seed = int(seed) if seed else DEFAULT_SEED
         self.root = Path(root) if root else Path.cwd()
+        # Block runs are shared by the commands of one sign-off run, whose folders lie
+        # at BENCH/CORNER under the run's spec folder; the store sits beside that folder.
+        self.store = self.folder.resolve().parent.parent.parent / "block_runs"
         if not self.header.is_file():
             raise RunError(f"{self.header}: no header")
         self.cells = netlist_cells(self.netlist)
@@ -441,41 +490,47 @@ class Corner:
     def run(self, deck, folder, params=None, nominal=False):
         text = (self.root / deck).read_text()
         header = self.nominal_header if nominal else self.header
-        return run_ngspice(self.folder / folder,
-                           prepare_deck(text, header, self.netlist, self.cells, self.root, params))
+        prepared = prepare_deck(text, header, self.netlist, self.cells, self.root, params)
+        key = run_key(prepare_deck(text, "HEADER", "NETLIST", self.cells, self.root, params), header, self.netlist)
+        return shared_run(self.store, key, self.folder / folder, prepared)
 
 
 def block_runs(corner, with_converter=False, workers=PARALLEL_RUNS):
-    """Every block run the model takes its parameters from, at most `workers` at once."""
+    """Every block run the model takes its parameters from, at most `workers` at once.
+
+    The offset search goes first, because the delay sweep is centred on the offset it
+    finds: its four runs join the queue once the search is done.
+    """
     jobs = {
-        "front_end": lambda: corner.run("benches/front_end.sp", "front_end"),
-        "sampler": lambda: corner.run("benches/sampler.sp", "sampler"),
-        "dac_weights": lambda: corner.run("benches/dac_weights.sp", "dac_weights"),
         "comparator_offset": lambda: corner.run("benches/comparator_offset.sp", "comparator_offset",
                                                 {"trim_code": str(TRIM_MIDDLE), "trim_half": "0"}),
-        # The noise deck times a latch copy on a 1 mV input, which a drawn offset can
-        # overturn, so in a mismatch sample the estimate is made with nominal matching.
-        "comparator_noise": lambda: corner.run("benches/comparator_noise.sp", "comparator_noise", nominal=True),
+        "front_end": lambda: corner.run("benches/front_end.sp", "front_end"),
+        "sampler": lambda: corner.run("benches/sampler.sp", "sampler"),
     }
+    if with_converter:
+        jobs["converter"] = lambda: corner.run("benches/converter.sp", "converter")
+    jobs["dac_weights"] = lambda: corner.run("benches/dac_weights.sp", "dac_weights")
     for folder, (code, trim_half) in TRIM_RUNS.items():
         jobs[folder] = (lambda folder=folder, code=code, trim_half=trim_half:
                         corner.run("benches/comparator_offset.sp", folder,
                                    {"trim_code": str(code), "trim_half": str(trim_half)}))
-    if with_converter:
-        jobs = {"converter": lambda: corner.run("benches/converter.sp", "converter"), **jobs}
-
-    # The delay sweep is centred on the offset, so it waits for the search.
-    def delay_sweep():
-        offset = offset_of(logs_done["comparator_offset"].result())
-        for overdrive in OVERDRIVES_MV:
-            corner.run("benches/comparator_delay.sp", f"comparator_delay_{overdrive:g}mv",
-                       {"overdrive": f"{overdrive:g}m", "centre": f"{offset:.6e}"})
-        return offset
+    # The noise deck times a latch copy on a 1 mV input, which a drawn offset can
+    # overturn, so in a mismatch sample the estimate is made with nominal matching.
+    jobs["comparator_noise"] = lambda: corner.run("benches/comparator_noise.sp", "comparator_noise", nominal=True)
 
     logs, errors = {}, []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        logs_done = {name: pool.submit(job) for name, job in jobs.items()}
-        futures = dict(logs_done, delay_sweep=pool.submit(delay_sweep))
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        try:
+            offset = offset_of(futures["comparator_offset"].result())
+        except (RunError, OSError) as error:
+            errors.append(f"delay_sweep: no offset to centre on: {error}")
+        else:
+            logs["delay_sweep"] = offset
+            for overdrive in OVERDRIVES_MV:
+                name = f"comparator_delay_{overdrive:g}mv"
+                futures[name] = pool.submit(corner.run, "benches/comparator_delay.sp", name,
+                                            {"overdrive": f"{overdrive:g}m", "centre": f"{offset:.6e}"})
         for name, future in futures.items():
             try:
                 logs[name] = future.result()
@@ -495,11 +550,19 @@ def offset_of(log):
 
 
 def cpu_summary(folder):
-    """One line with the CPU seconds of each block run in the run folder."""
-    parts = []
-    for path in sorted(Path(folder).glob("*/cpu_seconds")):
-        parts.append(f"{path.parent.name} {path.read_text().strip()}")
-    return "CPU seconds of the block runs: " + ", ".join(parts)
+    """One line with the CPU seconds of each block run in the run folder, and the
+    runs taken from another command's folder."""
+    parts, shared = [], {}
+    for path in sorted(Path(folder).iterdir()):
+        if (path / "cpu_seconds").is_file():
+            parts.append(f"{path.name} {(path / 'cpu_seconds').read_text().strip()}")
+        elif (path / "shared_from").is_file():
+            source = Path((path / "shared_from").read_text().strip()).parent
+            shared.setdefault(str(source), []).append(path.name)
+    line = "CPU seconds of the block runs: " + (", ".join(parts) or "none")
+    for source, names in shared.items():
+        line += f"; taken from {source}: {', '.join(names)}"
+    return line
 
 
 def gather_parameters(corner, logs):
