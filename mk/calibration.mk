@@ -1,7 +1,7 @@
 # offset calibration on the model at every corner, and its drift with temperature, outside CI
 
 CALIBRATION_OUT ?= build/calibration
-# WORKERS=2 holds each corner's block runs to two ngspice runs at once (three by default),
+# WORKERS=2 holds each corner's block runs to two ngspice runs at once (four by default),
 # and SCHEMATIC=1 simulates the schematics in place of the drawn blocks
 CALIBRATION_BLOCKS = python3 -m urbolt.calibration blocks $(if $(WORKERS),--workers $(WORKERS)) $(if $(SCHEMATIC),--schematic)
 

@@ -1,7 +1,7 @@
 # the model on a slow ramp, nominal and five mismatch samples, outside CI
 
 LINEARITY_OUT ?= build/linearity
-# WORKERS=2 holds the block runs of each ramp to two ngspice runs at once (three by default)
+# WORKERS=2 holds the block runs of each ramp to two ngspice runs at once (four by default)
 LINEARITY_AT = $(if $(WORKERS),--at workers=$(WORKERS))
 
 .PHONY: linearity

@@ -18,7 +18,7 @@ model-mismatch: python-packages layout
 
 # SNDR against input amplitude at every corner, from one set of block runs a corner, into the
 # datasheet's amplitude table and doc/datasheet_amplitude.png. WORKERS=N holds each corner's block
-# runs, and the model's runs, to N at once (three block runs by default), make -j2 runs two corners
+# runs, and the model's runs, to N at once (four block runs by default), make -j2 runs two corners
 # at once, and SCHEMATIC=1 simulates the schematics in place of the drawn blocks.
 AMPLITUDE_OUT ?= build/amplitude
 AMPLITUDE_CORNERS = tt slow_cold fast_hot

@@ -20,7 +20,7 @@ The datasheet for users of the macro, with its pins, frame timing, electrical ta
 trim_residual where: {'tt, 3sigma of 30 samples': 0.40148347596609496}
 ## Results
 
-Every block is drawn by a klayout.db script in `layout/` and extracted: the sampler, the two capacitor arrays and their driver rows, the comparator (preamp with its offset trim, shorting switch, StrongARM and SR latch) and the bias. `layout/sar_analog.py` assembles them into the analog core, and the converter benches simulate one extraction of the whole core with its real wires. The block benches simulate their own block's extraction. The columns tt, slow_cold and fast_hot below come from the clean-clone CI run of `signoff run` on this tree (`signoff/urbolt.toml` and the configurations of the drawn blocks and core), except the power row, whose bench stopped at its time limit in that run and which comes from a run of that bench alone on this tree, and the rows that name a make target. The column with estimated wires gives the same figure from the last release, where the sampler and the bias were schematics and the wires between blocks were estimates. The same run's full table, with min, typ and max, is in the datasheet.
+Every block is drawn by a klayout.db script in `layout/` and extracted: the sampler, the two capacitor arrays and their driver rows, the comparator (preamp with its offset trim, shorting switch, StrongARM and SR latch) and the bias. `layout/sar_analog.py` assembles them into the analog core, and the converter benches simulate one extraction of the whole core with its real wires. The block benches simulate their own block's extraction. The columns tt, slow_cold and fast_hot below come from the clean-clone CI run of `signoff run` on this tree (`signoff/urbolt.toml` and the configurations of the drawn blocks and core), except the rows that name a make target. The column with estimated wires gives the same figure from the last release, where the sampler and the bias were schematics and the wires between blocks were estimates. The same run's full table, with min, typ and max, is in the datasheet.
 
 | figure | limit | tt | slow_cold | fast_hot | estimated wires, tt / slow_cold / fast_hot | source |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every block is drawn by a klayout.db script in `layout/` and extracted: the samp
 | comparator delay at 1 mV (ns) | at most 4 ns, and 3 ns (project) | 1.06 | 2.38 | 0.81 | 1.06 / 2.36 / 0.81 | `comparator_delay`, extracted comparator |
 | comparator offset sigma, untrimmed (mV) | at most 4 mV | 2.48 | | | 2.30 | `comparator_offset`, 30 samples at trim code 32, extracted comparator with the kit's mismatch |
 | kickback at the top plates (uV) | at most 500 uV | 32.4 | 15.2 | 45.0 | 34.1 / 17.3 / 51.9 | `kickback`, whole core |
-| power at 1 MS/s (mW) | at most 0.55 mW | 0.217 | | | 0.216 | `power`, whole core, register in the kit's cells written by Yosys `write_spice`, after calibration, from `signoff sim` of the bench alone (its CI run stopped at the time limit) |
+| power at 1 MS/s (mW) | at most 0.55 mW | 0.217 | | | 0.216 | `power`, whole core, register in the kit's cells written by Yosys `write_spice`, after calibration |
 | front-end transfer at balance (LSB) | at most 0.25 LSB (project) | 0.20 | 0.25 | 0.33 | 0.35 / 0.33 / 0.39 | `front_end`, whole core |
 | sampler tracking HD3 at 491 kHz (dBc) | at most -66 dBc (project) | -89.1 | -67.3 | -93.4 | -89.0 / -67.4 / -93.4 | `sampler`, extracted sampler on the extracted arrays |
 | sampler hold feedthrough (%) | at most 0.05 % (project) | 0.0010 | 0.0064 | 0.0029 | 0.00001 / 0.0004 / 0.0015 | `sampler`, extracted sampler |
@@ -50,7 +50,7 @@ Every block is drawn by a klayout.db script in `layout/` and extracted: the samp
 | sine SNDR, 128 frames, no device noise (dB) | target 60 dB | 60.12 | 59.29 | 60.99 | 60.05 / 58.39 / 60.66 | `make sine FRAMES=128 SEGMENT=64`, whole core, after calibration |
 | sine HD3, 128 frames (dBc) | | -66.6 | -63.0 | -68.4 | -64.3 / -61.3 / -66.0 | `make sine`, whole core |
 | sine lowest / highest code, 128 frames | none at 0 or 1023 | 24 / 1000 | 30 / 993 | 17 / 1006 | 29 / 994, 35 / 988, 23 / 1000 | `make sine`, whole core |
-| sine SNDR, 1024 frames (dB) | target 60 dB | | not run | | 59.09 at slow_cold | `make sine CORNER=slow_cold FRAMES=1024 SEGMENT=128`, not run on the whole core (design notes) |
+| sine SNDR, 1024 frames (dB) | target 60 dB | | 59.16 | | 59.09 at slow_cold | `make sine CORNER=slow_cold FRAMES=1024 SEGMENT=128`, whole core, after calibration, codes 30 to 993 |
 | SNDR of the model, 1024 frames with comparator noise (dB) | at least 56 dB | 60.48 | 60.04 | 59.63 | 59.80 / 59.10 / 59.35 | `model`, parameters from block runs on the extracted blocks and core |
 | SNDR of the model at a 2.0 V pp input (dB) | reported | 32.96 | 35.51 | 30.98 | 34.98 / 37.96 / 32.78 | `make amplitude`, model; the input clips beyond the full scale |
 | model against transistor codes at the eight inputs | at most 1 LSB | 0 | 0 | 0 | 0 / 0 / 0 | `agreement`, whole core |

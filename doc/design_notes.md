@@ -448,7 +448,23 @@ The drawn plates, shields and sampler add about 44 fF to fixed nodes on each pla
 | slow_cold | 59.29 | 63.03 | -62.40 | -63.03 | 9.56 | 30 / 993 |
 | fast_hot | 60.99 | 68.45 | -67.55 | -68.45 | 9.84 | 17 / 1006 |
 
-On the blocks with estimated wires the same record read 60.05, 58.39 and 60.66 dB. The smaller injection gain of the drawn sampler lowers HD3 at every corner, and no code reaches 0 or 1023. The 60 dB target is still missed at slow_cold, by 0.7 dB. The 1024-frame record at slow_cold was started as eight segments of 128 frames and stopped after about 5 CPU minutes a segment to leave the machine to the CI run, so it has not been run on the whole core. The datasheet's spectrum stays the one on the blocks with estimated wires and says so.
+On the blocks with estimated wires the same record read 60.05, 58.39 and 60.66 dB. The smaller injection gain of the drawn sampler lowers HD3 at every corner, and no code reaches 0 or 1023. The 60 dB target is still missed at slow_cold, by 0.7 dB. The 1024-frame record at slow_cold (`make sine CORNER=slow_cold FRAMES=1024 SEGMENT=128`, eight segments at once, 38 minutes of wall time on an otherwise idle machine, each segment on one core for about as long) reads SNDR 59.16 dB, SFDR 63.23 dB, THD -63.07 dB, HD3 -63.23 dBc and ENOB 9.54, with codes from 30 to 993, against 59.09 dB on the blocks with estimated wires. It misses the 60 dB target by 0.84 dB, and the 128-frame figure at this corner is 0.13 dB above the long record. The datasheet's spectrum is this record.
+
+### CI on the whole core
+
+The clean-clone `.ci/run` of the first whole-core tree failed in its planted faults: `fault-dac-msb-to-bit8` left the `sndr` row without a value at slow_cold, because the `model` command stopped with "held transfer slope 0.6801 is not near one". The model refused any held transfer whose slope lay outside 0.9 to 1.1, a guard meant for a curve read with its sides or sign swapped. With the MSB group on bit 8's driver the held curve, read through the nominal weights, really has a slope of 0.68 at slow_cold, and a model that refuses it leaves the row with no figure instead of a failing one. The guard now refuses only a slope outside 0.55 to 1.5, which still catches a swapped sign or a factor of two, and the model converts with the slope it measured. The fault now reads 7.2 dB at slow_cold and 12.6 dB at most at the other corners, and is caught at every corner.
+
+Run again on a clean clone on this machine, the same tree failed in the same way after 38.8 minutes of wall time and 241 CPU minutes on 8 cores, with about 45 CPU minutes of netlist experiments beside it, so the 40-minute budget had no margin. Its processes, sampled every 20 s, spent the CPU as follows: the `trim` residual about 36 CPU minutes (30 samples, each a 4 s noise estimate, a 27 s calibration and a 40 s offset search), the `model` and `agreement` block runs about 600 CPU s a corner each, the same runs twice, the fault's `model` runs about 30 CPU minutes, `power` 15 CPU minutes, and `comparator_offset` about 13 CPU minutes. Five of the power bench's 15 minutes are ngspice expanding its netlist before the transient starts: the 3,600 kit transistors of the register's standard cells take 240 to 300 s of subcircuit and parameter expansion, growing faster than their number (80 cells 3.7 s, 160 cells 15 s, all 313 cells 240 s), while the whole core with its 2,314 MIM capacitors and its devices takes 3 s. Writing the register's cells into the deck one level flatter took as long (254 s), so the cost lies in the kit transistors' own subcircuits, which the sign-off header supplies.
+
+Three changes bring the CPU down without touching a figure's circuit or resolution:
+
+- The `model` and `agreement` commands of one sign-off run share their block runs. A block run is keyed by its prepared deck, the header's text and the netlist's subcircuits, and the first command to ask for it runs it while the other waits on its lock and takes a copy of its folder (`shared_run` in `urbolt/model.py`, with tests of one run for two commands, of a failed run and of two commands asking at once). The store lies in the sign-off run's own folder, so a new run and a planted fault's copy run their own. `agreement` now runs only its converter deck, and its log names the folder that it took the other runs from.
+- The offset searches of `comparator_offset` and `trim_search` bracket the threshold within 0.625 mV of a centre first, widen a bracket end four times outward while the decision there is on the wrong side, up to 40 mV, and then halve down to 19.5 uV, the last interval of a plain halving of the 80 mV range. A calibrated comparator is found in 8 transients instead of 14, and the second pass of `comparator_offset` starts at the first pass's result plus the inserted 3 mV. Both decks are tested in ngspice on an ideal comparator of known threshold either side, at the range ends and with a swapped or undecided comparator (`tests/test_trim_search.py`). At tt, four `comparator_offset` samples took 130 CPU s against 185 s, the offset search check reads 0.0098 mV on every sample (0.027 mV at worst before), a calibrated trim search takes 26 to 28 s against 38 to 43 s, and the residuals did not move (-0.0684 and -0.1465 mV with 3 mV inserted). The searches at trim codes 0 and 63, about 13 mV out, take 15 and 16 transients (47 and 57 s against 42 and 44 s).
+- The block runs start with the offset search, and the delay sweep's four runs join the queue once it is done rather than running one after another; each command runs four block runs at once instead of three.
+
+Tried on the power bench and left out: ngspice's KLU solver cut the analysis of the first 0.25 us from 119 to 91 s; calibration frames clocked at 128 MHz instead of 64 MHz cut the whole analysis by 6 % (0.21695 mW against 0.21746 mW); a largest step of 1 ns instead of 0.5 ns cut it by 13 % (0.21712 mW). None of them shortens the netlist expansion, the clock and the step move the power figure, and KLU was not run over the whole bench, so the bench stays as it was.
+
+The clean-clone `.ci/run` of the tree with these changes then passed in 31.6 minutes of wall time and 206 CPU minutes on 8 cores with nothing else running: the build, `make test` (515 tests) and the six configurations of the drawn blocks and the core about 2 minutes, the rows of `signoff/urbolt.toml` 1338 s and its four planted faults 375 s, all four caught (`fault-dac-msb-to-bit8` 7.2 to 12.6 dB, `fault-preamp-load` 2.21 V/V at slow_cold, `fault-trim-sign` 13.5 to 19.0 mV, `fault-logic-swap` 18020 failures). `signoff/urbolt.toml` ends in SIGNOFF OPEN, with only `front_end_transfer` open, which is on the pending list. Its longest run is `power`, 19 minutes of wall time from its start in the fifth minute, shared with the other runs. Every row's figure is the same as in the first whole-core run, apart from the searches' last digits (offset sigma 2.480 mV against 2.481 mV, trim ranges within 0.02 mV).
 
 ## CPU time per bench
 
@@ -479,13 +495,13 @@ User plus system seconds of one `signoff sim` at tt on this machine, with other 
 | linearity | about 290 s a run, two block runs at once |
 | `make sine FRAMES=128` | about 1230 s at one corner, about 10 minutes wall as two segments of 64 frames |
 | `make gmid` | 42 s |
-| trim | about 42 s a sample at tt (noise estimate 3 s, calibration transient 17 s, offset search 22 s), 30 samples |
+| trim | about 42 s a sample at tt (noise estimate 3 s, calibration transient 17 s, offset search 22 s), 30 samples; about 72 s on the whole core in a CI run (noise 4 s, calibration 27 s, search 40 s), and a search of 26 to 28 s with the bracketing search |
 | trim_inserted | 73 to 85 s a corner, two calibrations and searches |
 | trim_range | about 64 s a corner, three searches |
 | `make calibration` | 37 CPU minutes, 19.9 minutes wall with `WORKERS=3` |
 | converter, whole core | 442 s at tt, against 486 s for the last release's tree on the same shared machine |
 | kickback, whole core | 90 s at tt, against 60 s for the blocks with estimated wires |
-| comparator_offset, searches at `reltol=1e-5` | about 97 s a sample at tt on a shared machine, against 71 s at `reltol=1e-4` |
+| comparator_offset, searches at `reltol=1e-5` | about 97 s a sample at tt on a shared machine, against 71 s at `reltol=1e-4`; 32 s a sample with the bracketing searches (46 s with the plain halving in the same run) |
 | `signoff run signoff/sampler.toml` | 72 s CPU (45 s wall), DRC, LVS, extraction and the well-return row at three corners |
 | `signoff run signoff/bias.toml` | 11 s CPU (6 s wall) |
 | `signoff run signoff/core.toml` | 50 s CPU (36 s wall), of which Magic's extraction of the core 2.6 s, KLayout's DRC 12 s and LVS 4 s |
@@ -586,7 +602,7 @@ The fault `fault-dac-msb-to-bit8` puts the MSB group of both arrays on the bit 8
 The weights of the samples differ from the nominal ones by up to 0.63 LSB. The comparator offset of each sample comes from its own search (-1.44 mV in sample 1, against -0.46 mV nominal), and the noise estimate is made with nominal matching, because a drawn offset can overturn the 1 mV decision by which the noise deck times its latch copy. Note that each block run is a draw of its own circuit, so a sample joins the weights of one draw to the offset and the held curve of others rather than modelling one die.
 
 ### CPU of the model benches
-User plus system seconds of one `signoff sim` with other runs sharing the machine. Each command runs its blocks three at a time.
+User plus system seconds of one `signoff sim` with other runs sharing the machine. Each command ran its blocks three at a time; it now runs four at once and shares them with the other command of its sign-off run (CI on the whole core, above).
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
