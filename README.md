@@ -54,8 +54,8 @@ Every block is drawn by a klayout.db script in `layout/` and extracted: the samp
 | SNDR of the model, 1024 frames with comparator noise (dB) | at least 56 dB | 60.48 | 60.04 | 59.63 | 59.80 / 59.10 / 59.35 | `model`, parameters from block runs on the extracted blocks and core |
 | SNDR of the model at a 2.0 V pp input (dB) | reported | 32.96 | 35.51 | 30.98 | 34.98 / 37.96 / 32.78 | `make amplitude`, model; the input clips beyond the full scale |
 | model against transistor codes at the eight inputs | at most 1 LSB | 0 | 0 | 0 | 0 / 0 / 0 | `agreement`, whole core |
-| DNL, worst of nominal and 5 mismatch samples | reported | -0.11 / +0.05 | | | | `make linearity`, model on a slow ramp, last release |
-| INL, best fit, worst of the same runs | reported | 0.36 | | | | `make linearity`, last release |
+| DNL, worst of nominal and 5 mismatch samples | reported | -0.10 / +0.06 | | | -0.11 / +0.05 | `make linearity`, model on a slow ramp, whole core |
+| INL, best fit, worst of the same runs | reported | 0.27 | | | 0.36 | `make linearity`, whole core |
 | register bench failures, unknown outputs after reset | 0 | 0, 0 | | | | `logic`, RTL in Icarus around the model |
 | register routing violations, derate | 0, at least 5 % | 0, 5 % | | | | `flow`, stock OpenROAD flow on sky130hd |
 | register setup / hold slack, slow corner (ns) | at least 0 | 1.41 / 0.88 | | | | `flow`, ss_n40C_1v60, routed |

@@ -290,6 +290,19 @@ The 1024-frame record at slow_cold on the drawn blocks (`make sine CORNER=slow_c
 
 Most of the DNL is the histogram's own rounding at 19 hits a code. Only sample 2's -0.11 LSB at code 511, the MSB transition, is a mismatch step. The INL has the S shape of the front end's held transfer (the `front_end` residual that the model takes, about 0.37 LSB at tt), so it is set by the sampler rather than by the arrays. The mismatch samples move the weights little, because the kit's combined models that sign-off simulates give the MIM unit a mismatch of 0.47 % / sqrt(area), about 0.25 % for the 1.85 um unit (a sigma of 0.015 fF in three `cdac` samples), not the 1.5 % of the model card in the kit's reference library. A first set on the schematic arrays, with the first version of the compact latch, gave DNL -0.012 / +0.040 LSB and INL +0.380 (endpoint) and +0.315 (best fit) at nominal, and INL of 0.37 to 0.41 (endpoint) and 0.30 to 0.34 LSB (best fit) over the samples, with no missing code.
 
+On the whole core (`linearity/urbolt.toml` now lists `sar_analog` among its cells, as the `model` bench does, so that the block runs simulate the core's extraction; the nominal run and the five samples were run at once, `signoff sim linearity/urbolt.toml linearity --corner tt` with `--samples 5 -j 5` for the samples, about 12 minutes of wall time, and summed by `python3 -m urbolt.linearity summary` as the target does):
+
+| run | DNL min / max (LSB) | worst code | INL endpoint (LSB) | INL best fit (LSB) | missing codes |
+|---|---|---|---|---|---|
+| nominal | -0.046 / +0.007 | 10 | +0.301 | +0.249 | none |
+| sample 1 | -0.046 / +0.060 | 78 | -0.324 | +0.228 | none |
+| sample 2 | -0.046 / +0.060 | 767 | -0.333 | +0.248 | none |
+| sample 3 | -0.099 / +0.060 | 255 | -0.303 | -0.230 | none |
+| sample 4 | -0.046 / +0.060 | 127 | -0.294 | -0.246 | none |
+| sample 5 | -0.099 / +0.007 | 511 | +0.285 | -0.270 | none |
+
+The ramp gives 18.9 hits a code, against 19.1, because the whole core's full scale is smaller. The INL is lower than on the blocks with estimated wires (0.33 against 0.45 LSB from the endpoints), as the drawn sampler's held transfer departs less from its line at tt (0.20 against 0.35 LSB). Two samples have a -0.10 LSB step, at code 511 and at code 255.
+
 A run takes about 250 s wall and 290 CPU s with two block runs at once (the block runs about 115 CPU s and the Icarus ramp about 140 s), and the whole target took 1502 s wall and 1745 CPU s.
 
 ## Offset trim and calibration
