@@ -773,3 +773,13 @@ def test_block_runs_without_an_offset_run_no_delays_and_fail():
 def test_block_runs_name_every_failed_run():
     with pytest.raises(RunError, match="front_end.*sampler|sampler.*front_end"):
         model.block_runs(RecordingCorner(fail=("front_end", "sampler")), workers=3)
+
+
+def test_shared_run_asked_again_into_its_own_folder_keeps_it(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(model, "run_ngspice", fake_ngspice(calls))
+    model.shared_run(tmp_path / "store", "k1", tmp_path / "a", "deck")
+    assert model.shared_run(tmp_path / "store", "k1", tmp_path / "a", "deck") == "figure = 1\n"
+    assert len(calls) == 1
+    assert (tmp_path / "a" / "wave.txt").read_text() == "1 2\n"
+    assert (tmp_path / "a" / "cpu_seconds").is_file()

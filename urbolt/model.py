@@ -174,6 +174,9 @@ def shared_run(store, key, folder, deck):
             text = run_ngspice(folder, deck)
             record.write_text(f"{folder.resolve()}\n")
             return text
+    # The same deck asked again into the folder that ran it is that run.
+    if source.resolve() == folder.resolve():
+        return (folder / "run.log").read_text(errors="replace")
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(source, folder, ignore=shutil.ignore_patterns("cpu_seconds", "shared_from"))
@@ -444,9 +447,11 @@ def residual_table(curve):
     if np.any(np.diff(vid) <= 0):
         raise RunError("the residual curve's inputs do not rise")
     slope, intercept = np.polyfit(vid, seen, 1)
-    # A converter with a misplaced bit holds a slope far from one (0.68 with the MSB
-    # on bit 8's driver at slow_cold), and the model must still convert with it; only
-    # a swapped sign or a factor of two means the curve was read wrongly.
+    # Only a swapped sign or a factor of two means that the curve was read wrongly. A
+    # converter with a misplaced bit holds a slope far from one (0.68 with the MSB on
+    # bit 8's driver at slow_cold), and the model converts with it so that the SNDR row
+    # sees the fault; the held gain's own bound, 0.9 to 1.1, is the model_held_gain row
+    # on the figure that the sine command prints.
     if not 0.55 < slope < 1.5:
         raise RunError(f"held transfer slope {slope:.4f} is not between 0.55 and 1.5, as a read of the right sign and scale gives")
     departure = seen - (slope * vid + intercept)
@@ -776,6 +781,7 @@ def sine_command(environ=os.environ):
 
     for name in ("sndr_db", "sfdr_db", "thd_db", "hd3_dbc", "enob", "gain_error_pct"):
         print(f"{name} = {figures[name]:.3f}")
+    print(f"held_gain_pct = {(parameters['held_gain'] - 1) * 100:.3f}")
     print(f"lowest_code = {figures['lowest_code']}")
     print(f"highest_code = {figures['highest_code']}")
     print("noise_estimate_uv is the comparator's .noise estimate, not a transient figure")

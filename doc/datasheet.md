@@ -36,7 +36,7 @@ The testbenches drive VREF through 10 ohm and each input through 1 kohm, and the
 
 ## Input range
 
-The full scale is set by the DAC step as the top plates see it, so it is smaller than VREF. A bottom-plate step reaches its top plate attenuated by the plate's capacitance to fixed nodes (the comparator's input, the sampler's junctions and the wires), and the sampler's charge at the hold adds to the held input. The full scale is therefore VREF times the top-plate attenuation, over one plus the injection gain. We define it as the `full_scale_v` figure of the `converter` bench: half the differential input span of 1024 codes on the straight line fitted to the codes of the eight DC inputs. A differential input beyond plus or minus the full scale reads 0 or 1023.
+The full scale is set by the DAC step as the top plates see it, so it is smaller than VREF. A bottom-plate step reaches its top plate attenuated by the plate's capacitance to fixed nodes (the comparator's input, the sampler's junctions and the wires), and the sampler's charge at the hold adds to the held input. The full scale is therefore VREF times the top-plate attenuation, over one plus the injection gain. It is defined as the `full_scale_v` figure of the `converter` bench: half the differential input span of 1024 codes on the straight line fitted to the codes of the eight DC inputs. A differential input beyond plus or minus the full scale reads 0 or 1023.
 
 | corner | full scale (V) | gain error against 2 VREF (%) | source |
 |---|---|---|---|

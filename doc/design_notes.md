@@ -46,7 +46,7 @@ At the cycle-15 edge of the second frame the transient stopped with "timestep to
 ### Codes bent by the preamp's gate charge
 A 128-frame sine through the whole converter read 54.4 dB at tt and 52.5 dB at slow_cold and fast_hot, against 61 to 62 dB for an ideal quantiser, with an S-shaped code error of about +-0.9 LSB. The pair's gate charge is frozen on the plates at the hold, when a full-scale input leaves one device with the whole tail and the other off, and the last decisions see a balanced pair, so the charge that moves between the two is nonlinear in the input (5.3 fC after a line fit at tt on the `gate_charge` bench, 0.66 LSB, and 0.78 LSB at fast_hot). We now pull the tail to VDD with a small pfet while `sample` is high and let it go after `sample` falls, through a three-inverter delay in the preamp, so the switches are open before the tail current returns. With both pair devices off, the frozen gate charge is linear in the input to 0.05 fC (0.006 to 0.008 LSB on `gate_charge` at the three corners). The tail node needs about 2 ns to come down after the release. The pull-up carries the tail current while tracking, so the power does not change.
 
-We kept the pair at 20 um^2 rather than cutting its area, which the sine had shown to help (58.6 dB at tt with one finger a side), because the flicker and offset budgets need the area.
+The pair stays at 20 um^2 rather than losing area, which the sine had shown to help (58.6 dB at tt with one finger a side), because the flicker and offset budgets need the area.
 
 ### Preamp released before the new sampler opened
 The first release delay let the tail go 2.6 to 3.3 ns after `sample` fell. The sampler with switched wells opens its gates 1.3 to 2.2 ns after `sample`, because its wells go back to their rails first, so at slow_cold only 0.45 ns was left. The middle stage of the delay is now 8 um long instead of 4 um, which moves the release to 5.4 to 6.7 ns (tail down by 8 ns, first decision at 31 ns). A probe at tt with a 12 um stage read the same front-end figure as the 4 um one (0.352 against 0.356 LSB), so the timing was not costing linearity there, but it would have at slow_cold with any more sampler delay.
@@ -359,7 +359,7 @@ With 3 mV inserted each way the residual is within 0.21 mV at every corner, an o
 Two records failed before this one. With 0.52 mV a step and a three-decision half-step test, tt read -0.545 / +0.526 mV and fast_hot -0.734 / +0.750 mV at 3 sigma, with 6 draws beyond 0.5 mV (0.75 mV a step there). The schematic record of that circuit read -0.504 / +0.479 mV at tt.
 
 ### Temperature drift
-The step follows 1 / gm1 (DR24). We kept the tail's mirror for the unit current and record the drift, because a unit that follows gm1 needs a replica bias of its own, and the register can calibrate again in 3 us whenever the host asks. Codes found at tt and 27 C read at -40 and 125 C on the same draws, with each draw's mismatch part held:
+The step follows 1 / gm1 (DR24). The unit current stays on the tail's mirror and the drift is recorded, because a unit that follows gm1 needs a replica bias of its own, and the register can calibrate again in 3 us whenever the host asks. Codes found at tt and 27 C read at -40 and 125 C on the same draws, with each draw's mismatch part held:
 
 | temperature | step (mV) | mean (mV) | sigma (mV) | 3 sigma about the mean (mV) | beyond 0.5 mV |
 |---|---|---|---|---|---|
@@ -382,7 +382,7 @@ The trim benches (`trim`, `trim_inserted`, `trim_range`) keep their own assembly
 
 The sampler is 57.3 by 38.9 um. Each side holds its nfet switch in a p-well isolated by deep n-well with its VDD ring, its pfet switch in an n-well of its own, the dummies in wells at the rails and the well-follow and well-return devices beside them. The two sides are mirror images about the block's centre, where the phase drivers sit and feed both sides through gate lines of equal length. The parasitic-diode instances left `sar_sampler` for `sar_sampler_wells` (`cells/sar_sampler_wells.sp`), because Magic makes no device for a well junction and LVS could never match them. With the whole core drawn, no deck places that subcircuit. It stays as the record of the junctions for a schematic run of the sampler, whose parent connects it as `xwells xsampler.nwp xsampler.nwn vdd vss sar_sampler_wells`.
 
-Magic makes no device for a well junction. Its extraction of the drawn sampler (`signoff run signoff/sampler.toml`, netlist read in the run folder) holds each switched n-well as area capacitance to the substrate, 13.9 fF to VSS for 102 um^2 of n-well, and about 12 fF of wiring to the input, the top plate, the p-well and VDD, 25.9 fF in all. The kit diode that `sar_sampler_wells` places for the same well is about 5 to 9 fF over the input range, estimated from its area and perimeter and not simulated alone. The deep n-well and its ring add 58.8 fF between VDD and VSS in the same extraction. Nothing is extracted between the isolated p-well and its deep n-well, about 26 fF estimated from the drawn area, and the schematic leaves that junction out too (sampler-pwell-diode among the open items). In the `sampler_wells` bench the wells come within 5 % of their rail 0.29 to 0.41 ns after the edge for the p-well and 0.52 to 0.92 ns for the n-well on the extraction, against 0.18 to 0.27 and 0.37 to 0.64 ns on the schematic with `sar_sampler_wells` placed (a scratch configuration run with `--schematic`, three corners). The extracted gate lines slow the gate edges by more than that, so the lead of the wells over the gates grows.
+Magic makes no device for a well junction. Its extraction of the drawn sampler (`signoff run signoff/sampler.toml`, netlist read in the run folder) holds each switched n-well as area capacitance to the substrate, 13.9 fF to VSS for 102 um^2 of n-well, and about 12 fF of wiring to the input, the top plate, the p-well and VDD, 25.9 fF in all. The kit diode that `sar_sampler_wells` places for the same well is about 5 to 9 fF over the input range, estimated from its area and perimeter and not simulated alone. The deep n-well and its ring add 58.8 fF between VDD and VSS in the same extraction. Nothing is extracted between the isolated p-well and its deep n-well, about 26 fF estimated from the drawn area, and the schematic leaves that junction out too (sampler-pwell-diode among the open items). In the `sampler_wells` bench the wells come within 5 % of their rail 0.29 to 0.41 ns after the edge for the p-well and 0.52 to 0.92 ns for the n-well on the extraction, against 0.18 to 0.27 and 0.37 to 0.64 ns on the schematic with `sar_sampler_wells` placed (`sampler_wells` run with `--schematic` at the three corners from a configuration kept outside the tree that places `sar_sampler_wells` beside the sampler's schematic, so this comparison cannot be rerun from the tree as it stands). The extracted gate lines slow the gate edges by more than that, so the lead of the wells over the gates grows.
 
 The well-return row (`sampler_wells`, in `signoff/sampler.toml`) reads the shortest time from a well coming within 5 % of its rail to its own switch's gate crossing threshold, over both sides and held inputs of 0.4, 0.9 and 1.4 V. The thresholds come from replica devices in the deck with their bodies at the rails. A first form of the row, the well's distance from its rail at the gate's crossing, failed even on the schematic (5 to 6 % at tt), because the pfet's gate edge kicks its n-well about 0.19 V above VDD for a few hundred picoseconds. The nfet at 1.4 V, and at 0.9 V at slow_cold, is left out, because with its body at VSS it is already off and the well's return itself opens it.
 
@@ -465,9 +465,9 @@ On the blocks with estimated wires the same record read 60.05, 58.39 and 60.66 d
 
 ### CI on the whole core
 
-The clean-clone `.ci/run` of the first whole-core tree failed in its planted faults: `fault-dac-msb-to-bit8` left the `sndr` row without a value at slow_cold, because the `model` command stopped with "held transfer slope 0.6801 is not near one". The model refused any held transfer whose slope lay outside 0.9 to 1.1, a guard meant for a curve read with its sides or sign swapped. With the MSB group on bit 8's driver the held curve, read through the nominal weights, really has a slope of 0.68 at slow_cold, and a model that refuses it leaves the row with no figure instead of a failing one. The guard now refuses only a slope outside 0.55 to 1.5, which still catches a swapped sign or a factor of two, and the model converts with the slope it measured. The fault now reads 7.2 dB at slow_cold and 12.6 dB at most at the other corners, and is caught at every corner.
+The clean-clone `.ci/run` of the first whole-core tree failed in its planted faults: `fault-dac-msb-to-bit8` left the `sndr` row without a value at slow_cold, because the `model` command stopped with "held transfer slope 0.6801 is not near one". The model refused any held transfer whose slope lay outside 0.9 to 1.1, a guard meant for a curve read with its sides or sign swapped. With the MSB group on bit 8's driver the held curve, read through the nominal weights, really has a slope of 0.68 at slow_cold, and a model that refuses it leaves the row with no figure instead of a failing one. The guard in the command now refuses only a slope outside 0.55 to 1.5, which still catches a swapped sign or a factor of two, and the model converts with the slope it measured. The bound of 0.9 to 1.1 on the held gain itself stays, as the project row `model_held_gain` (at most 10 % either way) on the `held_gain_pct` figure that the `model` command now prints, so it is gated at every corner and shown in the table instead of stopping the command. The slopes in the last clean-clone CI run's parameter files are 0.9888, 0.9909 and 0.9877 at tt, slow_cold and fast_hot (-1.12, -0.91 and -1.23 %), and the faulty copy's 0.68 at slow_cold would fail the row. The fault now reads 7.2 dB at slow_cold and 12.6 dB at most at the other corners, and is caught at every corner.
 
-Run again on a clean clone on this machine, the same tree failed in the same way after 38.8 minutes of wall time and 241 CPU minutes on 8 cores, with about 45 CPU minutes of netlist experiments beside it, so the 40-minute budget had no margin. Its processes, sampled every 20 s, spent the CPU as follows: the `trim` residual about 36 CPU minutes (30 samples, each a 4 s noise estimate, a 27 s calibration and a 40 s offset search), the `model` and `agreement` block runs about 600 CPU s a corner each, the same runs twice, the fault's `model` runs about 30 CPU minutes, `power` 15 CPU minutes, and `comparator_offset` about 13 CPU minutes. Five of the power bench's 15 minutes are ngspice expanding its netlist before the transient starts: the 3,600 kit transistors of the register's standard cells take 240 to 300 s of subcircuit and parameter expansion, growing faster than their number (80 cells 3.7 s, 160 cells 15 s, all 313 cells 240 s), while the whole core with its 2,314 MIM capacitors and its devices takes 3 s. Writing the register's cells into the deck one level flatter took as long (254 s), so the cost lies in the kit transistors' own subcircuits, which the sign-off header supplies.
+Run again on a clean clone on this machine, the same tree failed in the same way after 38.8 minutes of wall time and 241 CPU minutes on 8 cores, with about 45 CPU minutes of other ngspice runs sharing the machine, so the 40-minute budget had no margin. Its processes, sampled every 20 s, spent the CPU as follows: the `trim` residual about 36 CPU minutes (30 samples, each a 4 s noise estimate, a 27 s calibration and a 40 s offset search), the `model` and `agreement` block runs about 600 CPU s a corner each, the same runs twice, the fault's `model` runs about 30 CPU minutes, `power` 15 CPU minutes, and `comparator_offset` about 13 CPU minutes. Five of the power bench's 15 minutes are ngspice expanding its netlist before the transient starts: the 3,600 kit transistors of the register's standard cells take 240 to 300 s of subcircuit and parameter expansion, growing faster than their number (80 cells 3.7 s, 160 cells 15 s, all 313 cells 240 s), while the whole core with its 2,314 MIM capacitors and its devices takes 3 s. Writing the register's cells into the deck one level flatter took as long (254 s), so the cost lies in the kit transistors' own subcircuits, which the sign-off header supplies.
 
 Three changes bring the CPU down without touching a figure's circuit or resolution:
 
